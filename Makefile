@@ -1,0 +1,56 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
+
+CELLS := bias itrim cp lpf vco_stage vco pfd
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl gates test signoff clean
+
+all: netlists rtl gates
+
+# SCHEMATICS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(XSCHEM_HOME)
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.spice $*.sch
+	@test -s $@
+
+# LOGIC
+rtl: build/rtl/divider_tb.vvp build/rtl/divider_reset_tb.vvp build/rtl/divider_cosim.vvp
+
+build/rtl/divider_tb.vvp: tb/divider_tb.sv rtl/divider.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/divider_reset_tb.vvp: tb/divider_reset_tb.sv rtl/divider.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/divider_cosim.vvp: rtl/divider_cosim.sv rtl/divider.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# GATE NETLIST
+gates: build/synth/divider_gates.spice
+
+build/synth/typ.lib:
+	@mkdir -p build/synth
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+
+build/synth/divider_gates.v: rtl/divider.sv synth/divider.ys build/synth/typ.lib
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -s synth/divider.ys
+
+build/synth/divider_gates.spice: build/synth/divider_gates.v synth/gates_to_spice.py
+	python3 synth/gates_to_spice.py $< $(STDCELL_SPICE) $@
+
+# CHECKS
+test: all
+	python3 -m pytest -q tests
+	signoff run signoff/osatune.toml
+
+clean:
+	rm -rf build

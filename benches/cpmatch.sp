@@ -1,0 +1,96 @@
+cpmatch bench: up and down pump current at the VCTRL of 250 MHz
+.param trim=4 vc=0.6 level=0.6 upb=1 dn=0
+
+* SUPPLIES
+vdd VDD 0 {vdd}
+vdv VDDV 0 {vdd}
+vpd PD 0 0
+
+* REFERENCE
+xbias VDD 0 PD IREF bias
+
+* TRIM CODE
+vt0 TRIM0 0 {vdd*(trim-2*floor(trim/2))}
+vt1 TRIM1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2 TRIM2 0 {vdd*floor(trim/4)}
+
+* PUMP, SWITCHES HELD BY KIT INVERTERS
+vupin UPS 0 {upb*vdd}
+vdnin DNS 0 {dn*vdd}
+xiu1 UP UPS VDD 0 sg13g2_inv_2
+xiu2 UPB UP VDD 0 sg13g2_inv_2
+xid1 DNB DNS VDD 0 sg13g2_inv_2
+xid2 DN DNB VDD 0 sg13g2_inv_2
+xtrim VDD 0 PD IREF TRIM0 TRIM1 TRIM2 ICP itrim
+xcp VDD 0 PD UP UPB DN DNB ICP OUT cp
+vout OUT 0 {level}
+
+* VCO FOR THE LOCK VOLTAGE
+* PD falls 2 ns into each run through a kit buffer, so the ring starts from its power-down state.
+vpdv PDS 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
+xpdbuf PDV PDS VDD 0 sg13g2_buf_1
+vc VCS 0 {vc}
+rc VCS VCTRL 1k
+xvco VDDV 0 PDV VCTRL CKV vco
+xdrv CLKOUT CKV VDD 0 sg13g2_buf_8
+cout CLKOUT 0 200f
+xdivbuf CKD CKV VDD 0 sg13g2_buf_2
+cdiv CKD 0 10f
+
+.option method=gear reltol=1e-4
+
+.control
+set noaskquit
+op
+let vd = v(vdd)
+let vh = vd / 2
+let hi = vd - 0.3
+set half = $&vh
+set low = 0.3
+set high = $&hi
+
+* BISECTION FOR 250 MHZ
+* Seven halvings of the window leave about 5 mV, below what the mismatch figure can tell. The
+* bounds are kept as shell variables, because each transient opens a plot of its own.
+repeat 7
+  let vx = ($low + $high) / 2
+  set vmid = $&vx
+  alterparam vc = $vmid
+  reset
+  tran 10p 80n
+  meas tran ta when v(ckv)=$half rise=3
+  meas tran tb when v(ckv)=$half rise=8
+  let fx = 5 / (tb - ta)
+  if fx < 250e6
+    set low = $vmid
+  else
+    set high = $vmid
+  end
+end
+let vctrl_v = ($low + $high) / 2
+set vlock = $&vctrl_v
+
+* UP AND DOWN CURRENT AT THAT VOLTAGE
+alterparam level = $vlock
+alterparam upb = 0
+alterparam dn = 0
+reset
+op
+let iup = i(vout)
+set up_amps = $&iup
+alterparam upb = 1
+alterparam dn = 1
+reset
+op
+let idn = -i(vout)
+let iup = $up_amps
+let i_up_ua = iup * 1e6
+let i_dn_ua = idn * 1e6
+let mismatch_pct = 100 * (iup - idn) / ((iup + idn) / 2)
+echo "vctrl_v = $vlock"
+echo "i_up_ua = $&i_up_ua"
+echo "i_dn_ua = $&i_dn_ua"
+echo "mismatch_pct = $&mismatch_pct"
+.endc
+
+.end

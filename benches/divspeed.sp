@@ -1,0 +1,42 @@
+Divider gate netlist clocked by the VCO at its top speed
+.include $ROOT/build/synth/divider_gates.spice
+
+* SUPPLY
+* The bench's own drivers sit on a supply of their own, out of the macro's current
+vdd VDD 0 {vdd}
+vbench VBENCH 0 {vdd}
+
+* OSCILLATOR AT VCTRL = VDD
+* Its top speed bounds what the loop can ask of the divider, since a divider that drops clocks
+* makes the PFD pump up for ever
+vpd pdsrc 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
+xpdbuf PD pdsrc VBENCH 0 sg13g2_buf_1
+xvco VDD 0 PD VDD CKV vco
+xckbuf CKD CKV VDD 0 sg13g2_buf_2
+xload CKLOAD CKV VDD 0 sg13g2_buf_2
+
+* DIVIDERS AT THE RATIO EXTREMES
+* N = 3 reloads every third clock, N = 30 runs the longest count
+vhi HI 0 {vdd}
+xdiv3 CKD PD HI HI 0 0 0 FB3 VDD 0 divider
+xdiv30 CKD PD 0 HI HI HI HI FB30 VDD 0 divider
+xfb3 FBO3 FB3 VDD 0 sg13g2_buf_1
+xfb30 FBO30 FB30 VDD 0 sg13g2_buf_1
+
+.option method=gear
+.tran 50p 0.6u
+
+* RATIOS
+* Clock and divider edges are taken over the same stretch of the run, so a slow drift of the
+* oscillator after its start cancels
+.meas tran tck1 when v(ckd)={vdd/2} rise=30
+.meas tran tck2 when v(ckd)={vdd/2} rise=180
+.meas tran f_clk_mhz param='150 / (tck2 - tck1) / 1e6'
+.meas tran t3a when v(fbo3)={vdd/2} rise=10
+.meas tran t3b when v(fbo3)={vdd/2} rise=60
+.meas tran t30a when v(fbo30)={vdd/2} rise=2
+.meas tran t30b when v(fbo30)={vdd/2} rise=7
+.meas tran ratio3 param='(t3b - t3a) / 50 * f_clk_mhz * 1e6'
+.meas tran ratio30 param='(t30b - t30a) / 5 * f_clk_mhz * 1e6'
+.meas tran ratio_err_pct param='100 * max(abs(ratio3 / 3 - 1), abs(ratio30 / 30 - 1))'
+.end

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second reading of the plan and the specification
+followed. A third review covers the changes that the first cut made to the plan. Each finding is
+kept here with the run or test that covers it. The state column says what that run shows today
+on the schematic; rows still open are on the pending list that CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - DR-1
+     - Up and down currents parted through four or five matched pairs of 10 um2, about 7 to 10% at
+       3 sigma against the 5% limit of row 4.
+     - high
+     - itrim sinks one trimmed current from the cp's PMOS diode. Up and down part in two pairs
+       only (up source against the second PMOS leg, NMOS diode against the down source), sized
+       60 um2 NMOS and 30 um2 PMOS.
+     - ``cpmatch``, 40 samples at tt
+     - schematic: -0.8 to +2.9% at 3 sigma; extracted: open
+   * - DR-2
+     - A strong-inversion reference moves as 1/R^2, so at mos_ff with res_wcs the 3-bit trim
+       could not reach 20 uA within 8%.
+     - high
+     - Weak-inversion core (IREF as kT ln(K)/(qR)); trim span of 1.44 with steps of at most
+       6.5% at code 0.
+     - row ``iref`` (``iref.iref_ua`` at 27 C, every corner), ``trim``
+     - met at tt, ss_cold and ff_hot; crossings not run yet
+   * - DR-3
+     - With a strong-inversion reference the pump is 1.5 times nominal at 85 C and the sampled loop
+       at ff_hot, N = 20 falls to 35 to 43 deg.
+     - medium
+     - Weak-inversion reference, filter with C1/C2 near 18, margin taken from the sampled loop.
+     - ``pll`` settle and period_pp at ff_hot, N = 20; ``model`` loop_margin
+     - open (see R3-1)
+   * - DR-4
+     - A closing source switch pulls channel charge from the shared mirror gate, so a 300 to 600 ps
+       pulse delivers only 50 to 70% of I x t.
+     - medium
+     - Reservoir capacitor of at least 20 times the gate load on each mirror gate line, and each
+       source tied to its gate line while it is off (see the design notes).
+     - row ``pump_pulse`` (``cppulse.q_err_pct``, every corner)
+     - met at tt, ss_cold and ff_hot
+   * - DR-5
+     - The bias bench timed a supply-ramp start from PD falling, and two starts in one deck let a
+       stuck second start keep the first start's value.
+     - medium
+     - Three copies of the cell in one deck, each with its own supply, trigger and measure
+       (PD falling, 1 us and 100 us ramps).
+     - ``bias`` at every corner; planted fault ``bias_no_startup``
+     - met at tt, ss_cold and ff_hot; the fault fails the row
+   * - DR-6
+     - CPU time of the loop runs: seven 10 us runs and the other benches came to about 250 CPU
+       minutes.
+     - medium
+     - Loop runs save four vectors; faults aim at the short benches; run times are recorded.
+     - timed ``signoff sim pll`` runs in the README
+     - LOOP_TIME_STATE
+   * - DR-7
+     - The power-down budget lines did not add up and left out analog leakage.
+     - low
+     - A budget line for every block; the clock driver sized for 200 fF and no larger.
+     - ``pdcurrent`` at ff_hot, with each block's share
+     - met, 0.55 uA
+   * - DR-8
+     - The mismatch and power benches used a lock voltage typed in from one tt run.
+     - low
+     - ``cpmatch`` and ``power`` find the VCTRL for 250 MHz with a search in the deck and print it.
+     - ``cpmatch``, ``power``
+     - closed
+   * - R2-1
+     - Rows 2 and 4 bind on the extracted core, but in a configuration of kind models a deck that
+       instantiates schematic cells meets them before any layout exists.
+     - high
+     - The ``pll`` post script refuses a run at N = 24 and the ``cpmatch`` post script refuses
+       every run unless bias, itrim and cp come from Magic extractions. Both rows stay pending
+       until the core is drawn.
+     - ``tests/test_extracted.py``; ``pll`` at N = 24, ``cpmatch``
+     - closed; rows open until the core is drawn
+   * - R2-2
+     - The bias bench timed 90% of the run's own final current, so a core stuck at 0.5 uA, or a
+       kick that crosses once and collapses, read as a fast start.
+     - medium
+     - The threshold is 90% of the corner's intended current (design current scaled by T and by a
+       resistor measured in the deck), the last upward crossing is timed, and a run whose final
+       current is below threshold or more than 13% from the intended current is void.
+     - ``bias`` at every corner; planted fault ``bias_no_startup``
+     - closed
+   * - R3-1
+     - The NMOS V-to-I of the vco follows the threshold, about 0.3 V from ss_cold to ff_hot. To keep
+       330 MHz at 0.78 V (ss_cold) and 180 MHz at 0.30 V (ff_hot) the gain must be at least about
+       830 MHz/V, near twice the 470 MHz/V behind the plan's filter. The plan's filter then gives
+       an estimated 16 to 31 deg sampled margin at ff_hot, N = 20 and tt, N = 25.
+     - high
+     - Filter resized to R = 7.5 kOhm, C1 = 55 pF, C2 = 2 pF (estimate 42 to 46 deg, still short at
+       ss_cold and ff_hot). A V-to-I that puts VCTRL across a resistor removes the threshold and
+       is the fix for the next step.
+     - ``model`` loop_margin (not built); ``pll`` settle and period_pp at every corner
+     - open
+   * - R3-2
+     - The dual flip-flop pfd built from kit flip-flops gave reset pulses of 642 to 1307 ps, because
+       reset reaches Q through four or five stages whose delay spreads 2.3 times over the corners.
+     - medium
+     - Each side is a pulse-set, level-reset latch (reset reaches Q in one stage) with a reset
+       delay whose RC part lengthens at ff_hot. Pulse 375 to 506 ps.
+     - rows ``pfd_reset_min`` and ``pfd_reset_max``, every corner
+     - met at tt, ss_cold and ff_hot
+   * - R3-3
+     - The cp's ICP and VBN lines start from their power-down levels and need 0.42 to 0.61 us and
+       0.94 to 1.07 us after PD falls, against 0.5 us in the wake-up budget.
+     - medium
+     - None yet: a wake-up boost leg in itrim for the first few hundred ns. The loop runs carry
+       the delay and show whether the 8 us still holds.
+     - ``pll`` settle at every corner
+     - open

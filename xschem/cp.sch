@@ -1,0 +1,181 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 20 100 0 0 {name=p1 lab=VDD}
+C {lab_pin.sym} 20 100 0 0 {name=lp1 sig_type=std_logic lab=VDD}
+C {iopin.sym} 20 140 0 0 {name=p2 lab=VSS}
+C {lab_pin.sym} 20 140 0 0 {name=lp2 sig_type=std_logic lab=VSS}
+C {ipin.sym} 20 180 0 0 {name=p3 lab=PD}
+C {lab_pin.sym} 20 180 0 0 {name=lp3 sig_type=std_logic lab=PD}
+C {ipin.sym} 20 220 0 0 {name=p4 lab=UP}
+C {lab_pin.sym} 20 220 0 0 {name=lp4 sig_type=std_logic lab=UP}
+C {ipin.sym} 20 260 0 0 {name=p5 lab=UPB}
+C {lab_pin.sym} 20 260 0 0 {name=lp5 sig_type=std_logic lab=UPB}
+C {ipin.sym} 20 300 0 0 {name=p6 lab=DN}
+C {lab_pin.sym} 20 300 0 0 {name=lp6 sig_type=std_logic lab=DN}
+C {ipin.sym} 20 340 0 0 {name=p7 lab=DNB}
+C {lab_pin.sym} 20 340 0 0 {name=lp7 sig_type=std_logic lab=DNB}
+C {iopin.sym} 20 380 0 0 {name=p8 lab=ICP}
+C {lab_pin.sym} 20 380 0 0 {name=lp8 sig_type=std_logic lab=ICP}
+C {iopin.sym} 20 420 0 0 {name=p9 lab=OUT}
+C {lab_pin.sym} 20 420 0 0 {name=lp9 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=M1 w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 130 0 0 {name=l1 sig_type=std_logic lab=SPD}
+C {lab_pin.sym} 280 100 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 70 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 100 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {replica of the up switch} 240 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M2 w=10u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 130 0 0 {name=l5 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 580 100 0 0 {name=l6 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 620 70 0 0 {name=l7 sig_type=std_logic lab=SPD}
+C {lab_pin.sym} 620 100 0 0 {name=l8 sig_type=std_logic lab=VDD}
+T {diode half, shared by up and down} 540 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=M3 w=10u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 130 0 0 {name=l9 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 880 100 0 0 {name=l10 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 920 70 0 0 {name=l11 sig_type=std_logic lab=SPD}
+C {lab_pin.sym} 920 100 0 0 {name=l12 sig_type=std_logic lab=VDD}
+T {diode half} 840 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=M4 w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 130 0 0 {name=l13 sig_type=std_logic lab=SPL}
+C {lab_pin.sym} 1180 100 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 70 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 100 0 0 {name=l16 sig_type=std_logic lab=VDD}
+T {replica of the up switch} 1140 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M5 w=10u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 130 0 0 {name=l17 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1480 100 0 0 {name=l18 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 1520 70 0 0 {name=l19 sig_type=std_logic lab=SPL}
+C {lab_pin.sym} 1520 100 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {leg A1, centroid A B B A with the up source} 1440 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=M6 w=10u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 130 0 0 {name=l21 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1780 100 0 0 {name=l22 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 1820 70 0 0 {name=l23 sig_type=std_logic lab=SPL}
+C {lab_pin.sym} 1820 100 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {leg A2} 1740 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 380 0 0 {name=M8 w=3.75u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.275e-12 ad=1.275e-12 ps=8.18e-06 pd=8.18e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 350 0 0 {name=l29 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 580 380 0 0 {name=l30 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 620 410 0 0 {name=l31 sig_type=std_logic lab=SNL}
+C {lab_pin.sym} 620 380 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {NMOS diode A1, centroid A B B A with the down source} 540 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 380 0 0 {name=M9 w=3.75u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.275e-12 ad=1.275e-12 ps=8.18e-06 pd=8.18e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 350 0 0 {name=l33 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 880 380 0 0 {name=l34 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 920 410 0 0 {name=l35 sig_type=std_logic lab=SNL}
+C {lab_pin.sym} 920 380 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {NMOS diode A2} 840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 380 0 0 {name=M10 w=10u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 350 0 0 {name=l37 sig_type=std_logic lab=SNL}
+C {lab_pin.sym} 1180 380 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 410 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 380 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {replica of the down switch} 1140 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 380 0 0 {name=M11 w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 410 0 0 {name=l41 sig_type=std_logic lab=SPU}
+C {lab_pin.sym} 1480 380 0 0 {name=l42 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 1520 350 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 380 0 0 {name=l44 sig_type=std_logic lab=VDD}
+T {up source switch} 1440 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 380 0 0 {name=M12 w=10u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 410 0 0 {name=l45 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1780 380 0 0 {name=l46 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 1820 350 0 0 {name=l47 sig_type=std_logic lab=SPU}
+C {lab_pin.sym} 1820 380 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {up source B1, 30 um2 in all for 0.2 V overdrive} 1740 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 660 0 0 {name=M13 w=10u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 690 0 0 {name=l49 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 280 660 0 0 {name=l50 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 320 630 0 0 {name=l51 sig_type=std_logic lab=SPU}
+C {lab_pin.sym} 320 660 0 0 {name=l52 sig_type=std_logic lab=VDD}
+T {up source B2} 240 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 660 0 0 {name=M15 w=3.75u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.275e-12 ad=1.275e-12 ps=8.18e-06 pd=8.18e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 630 0 0 {name=l57 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 880 660 0 0 {name=l58 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 920 690 0 0 {name=l59 sig_type=std_logic lab=SND}
+C {lab_pin.sym} 920 660 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {down source B1, 60 um2 in all, long for output resistance without a cascode} 840 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=M16 w=3.75u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.275e-12 ad=1.275e-12 ps=8.18e-06 pd=8.18e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 630 0 0 {name=l61 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1180 660 0 0 {name=l62 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1220 690 0 0 {name=l63 sig_type=std_logic lab=SND}
+C {lab_pin.sym} 1220 660 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {down source B2} 1140 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 940 0 0 {name=M20 w=10u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 910 0 0 {name=l77 sig_type=std_logic lab=SND}
+C {lab_pin.sym} 580 940 0 0 {name=l78 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 620 970 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 940 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {down source switch} 540 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 940 0 0 {name=M21 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 970 0 0 {name=l81 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 880 940 0 0 {name=l82 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 920 910 0 0 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 940 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 940 0 0 {name=M22 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 910 0 0 {name=l85 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1180 940 0 0 {name=l86 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1220 970 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 940 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 940 0 0 {name=M23 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 970 0 0 {name=l89 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 1480 940 0 0 {name=l90 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1520 910 0 0 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 940 0 0 {name=l92 sig_type=std_logic lab=VDD}
+T {parks the PMOS gate line at VDD} 1440 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 940 0 0 {name=M24 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 910 0 0 {name=l93 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1780 940 0 0 {name=l94 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1820 970 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 940 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {parks the NMOS gate line at VSS} 1740 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1220 0 0 {name=M25 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 1190 0 0 {name=l97 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 280 1220 0 0 {name=l98 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 320 1250 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1220 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {holds OUT at VSS in power-down} 240 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1220 0 0 {name=C1 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1190 0 0 {name=l101 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 600 1250 0 0 {name=l102 sig_type=std_logic lab=VDD}
+T {PMOS gate reservoir, 12 pF in all, 22 times the 0.54 pF of gates on ICP} 540 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1220 0 0 {name=C2 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1190 0 0 {name=l103 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 900 1250 0 0 {name=l104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1200 1220 0 0 {name=C3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1190 0 0 {name=l105 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 1200 1250 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1800 1220 0 0 {name=C5 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1190 0 0 {name=l109 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1800 1250 0 0 {name=l110 sig_type=std_logic lab=VSS}
+T {NMOS gate reservoir, 11 pF, 25 times the 0.43 pF of gates on VBN} 1740 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=C6 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1470 0 0 {name=l111 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 300 1530 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 1500 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 1470 0 0 {name=l121 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1800 1530 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {route to the filter} 1740 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1780 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 1750 0 0 {name=l123 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 300 1810 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 1780 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 1750 0 0 {name=l125 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 600 1810 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1780 0 0 {name=M26 w=1.55u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.27e-13 ad=5.27e-13 ps=3.78e-06 pd=3.78e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 1750 0 0 {name=l127 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 880 1780 0 0 {name=l128 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 920 1810 0 0 {name=l129 sig_type=std_logic lab=SND}
+C {lab_pin.sym} 920 1780 0 0 {name=l130 sig_type=std_logic lab=VSS}
+T {shorts the down source to its gate while off, so it stops at once and its channel charge stays off OUT. Kept weak (1.55u) so the turn-off takes as long as the turn-on, and a pulse delivers I x t} 840 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1780 0 0 {name=M27 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 1810 0 0 {name=l131 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 1180 1780 0 0 {name=l132 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 1220 1750 0 0 {name=l133 sig_type=std_logic lab=SPU}
+C {lab_pin.sym} 1220 1780 0 0 {name=l134 sig_type=std_logic lab=VDD}
+T {same for the up source, 2u} 1140 1840 0 0 0.2 0.2 {}

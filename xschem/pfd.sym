@@ -1,0 +1,39 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 100 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
+L 4 -80 0 -60 0 {}
+T {VDD} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
+L 4 -80 20 -60 20 {}
+T {VSS} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=PD dir=in}
+L 4 -80 40 -60 40 {}
+T {PD} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=REF dir=in}
+L 4 -80 60 -60 60 {}
+T {REF} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=FB dir=in}
+L 4 -80 80 -60 80 {}
+T {FB} -55 74 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=UP dir=out}
+L 4 60 0 80 0 {}
+T {UP} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=UPB dir=out}
+L 4 60 20 80 20 {}
+T {UPB} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=DN dir=out}
+L 4 60 40 80 40 {}
+T {DN} 55 34 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=DNB dir=out}
+L 4 60 60 80 60 {}
+T {DNB} 55 54 0 1 0.15 0.15 {}
+T {@symname} -40 105 0 0 0.2 0.2 {}
+T {@name} -40 -35 0 0 0.2 0.2 {}
