@@ -62,7 +62,7 @@ on the schematic; rows still open are on the pending list that CI prints.
      - medium
      - Loop runs save four vectors; faults aim at the short benches; run times are recorded.
      - timed ``signoff sim pll`` runs in the README
-     - LOOP_TIME_STATE
+     - open: 29 min at tt, N = 25 and 28 min at ss_cold, N = 30 against 15 min
    * - DR-7
      - The power-down budget lines did not add up and left out analog leakage.
      - low
@@ -119,4 +119,13 @@ on the schematic; rows still open are on the pending list that CI prints.
      - None yet: a wake-up boost leg in itrim for the first few hundred ns. The loop runs carry
        the delay and show whether the 8 us still holds.
      - ``pll`` settle at every corner
+     - open
+   * - R3-4
+     - The down source switch moves the source of the 60 um2 down devices by 0.55 V. Their
+       channel charge kicks VCTRL by 30 mV each time, and at ff_hot, N = 20 (VCTRL 0.39 V) the
+       period varies by 4.9% over the last microsecond, against 2%.
+     - high
+     - None yet. A larger C2 trades the ripple against margin (2.0% at 6 pF, 33 deg estimated).
+       The fix is in the pump: keep OUT away from the channel charge of the down devices.
+     - ``pll`` period_pp at ff_hot, N = 20
      - open

@@ -29,11 +29,11 @@ run` in CI repeats every one of them. Rows marked pending are listed in `signoff
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| settle, N = 20 | 8 us | 2.74 us | 4.43 us | FF20_SETTLE | `pll` |
-| settle, N = 30 | 8 us | TT30_SETTLE | 6.23 us | FF30_SETTLE | `pll` |
+| settle, N = 20 | 8 us | 2.74 us | 4.43 us | 2.43 us | `pll` |
+| settle, N = 30 | 8 us | 3.37 us | 6.23 us | 3.13 us | `pll` |
 | settle_extracted, N = 24 | 8 us, extracted core | pending (schematic 2.93 us) | | | `pll` |
-| period_pp, N = 20 | 2% | 0.71% | 0.43% | FF20_PP | `pll` |
-| period_pp, N = 30 | 2% | TT30_PP | 0.33% | FF30_PP | `pll` |
+| period_pp, N = 20 | 2% | 0.71% | 0.43% | 4.88%, pending | `pll` |
+| period_pp, N = 30 | 2% | 0.54% | 0.33% | 0.94% | `pll` |
 | pump_trimmed | 8% | 6.66% (code 4) | 7.64% (code 7) | 7.78% (code 1) | `trim` at 27 C |
 | pump_untrimmed (reported) | | 6.66% | 16.7% | 20.9% | `trim` at 27 C |
 | pump_drift (reported) | | 35.4% | 37.2% | 31.9% | `trim`, -40 to 85 C |

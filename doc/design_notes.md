@@ -124,6 +124,23 @@ Figures are from schematic runs with `signoff sim` at the corner named.
 - Fix: the Icarus wrapper passes PD on through a 1 ps delay, which turns the level at time 0 into
   an edge that the counter sees. The gate netlist resets on the level and needs no such delay.
 
+### Period variation at ff_hot, N = 20 (open)
+
+- Symptom: period_pp is 4.9% at ff_hot, N = 20, against 2%. Every other loop run reads 0.3 to 1.0%.
+  The loop locks there with VCTRL at 0.39 V, near the bottom of the control window.
+- Cause: when the down switch closes, the source of the down devices (60 um2 each, held at VBN
+  by the off-switch) falls by 0.55 V. The channel that forms draws part of its charge from OUT,
+  which jumps by 30 mV on C2 in 0.1 ns (about 60 fC). When the switch opens again the channel
+  charge returns and OUT drops. The two kicks nearly cancel in charge but not in time, and with a
+  gain of about 960 MHz/V each kick moves the period by several percent. At mid-window the
+  off-switch width balances the two, but not at 0.39 V.
+- Attempt 1 (scratch copies of the loop run, 4 us from the lock voltage): C2 of 4 pF and 6 pF in
+  place of 2 pF gave 2.8% and 2.0%, against 5.0% for the same run with 2 pF. The estimated
+  sampled margin then falls to 37 and 33 deg at ff_hot, N = 20, so C2 was left at 2 pF.
+- Next: keep OUT away from the channel charge of the large down devices (a drain-side switch, or
+  steering the current to a node held at VCTRL while the switch is open), and a V-to-I with a
+  lower gain (see the Kvco note).
+
 ### Gate-level divider runs are slow
 
 - Symptom: the divider speed bench with three gate netlists took 17 min for 0.6 us at tt.
