@@ -24,7 +24,7 @@ on the schematic; rows still open are on the pending list that CI prints.
        only (up source against the second PMOS leg, NMOS diode against the down source), sized
        60 um2 NMOS and 30 um2 PMOS.
      - ``cpmatch``, 40 samples at tt
-     - schematic: -0.8 to +2.9% at 3 sigma; extracted: open
+     - schematic: -1.3 to +2.9% at mean +/- 3 sigma; extracted: open
    * - DR-2
      - A strong-inversion reference moves as 1/R^2, so at mos_ff with res_wcs the 3-bit trim
        could not reach 20 uA within 8%.

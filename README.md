@@ -61,9 +61,9 @@ The project's own rows:
 
 The schematic figure for settle_extracted (tt, N = 24) comes from a copy of the `pll` deck with a
 100 ps time step in place of 20 ps, because the project's `pll` post script refuses N = 24 on
-schematic cells. The up/down mismatch on the schematic, from 40 `cpmatch` samples at tt, is
--0.8 to +2.9% at mean +/- 3 sigma; that run took IREF from an ideal 10 uA source, which is common
-to both directions. The power run found VCTRL = 0.493 V for 250 MHz, and VCTRL moved 5.6 mV in
+schematic cells. The up/down mismatch on the schematic, from the 40 `cpmatch` samples at tt of
+the CI run, is 0.82% mean and 0.71% sigma, so -1.3 to +2.9% at mean +/- 3 sigma; the row itself
+waits for the extracted core. The power run found VCTRL = 0.493 V for 250 MHz, and VCTRL moved 5.6 mV in
 its microsecond.
 
 ![Wake-up at tt, N = 25 and ss_cold, N = 30 (schematic, pll bench)](doc/plots/wakeup.png)
@@ -125,9 +125,10 @@ listed with their reasons in `signoff/pending`, which `signoff run` prints.
 | `signoff sim signoff/osatune.toml pll --corner tt --at n=25` | 29 min 22 s | 2226 CLKOUT edges, t_settle_us = 2.93 |
 | `signoff sim signoff/osatune.toml pll --corner ss_cold --at n=30` | 27 min 35 s | t_settle_us = 6.23 |
 | `signoff sim signoff/osatune.toml power --corner tt` | 25 min 9 s | gate-level divider, 1.5 us |
-| `make test` in CI (`.ci/run`, 8 cores) | CI_WALL | whole `signoff run` |
+| `make test` in CI (`.ci/run`, 8 cores, clean clone, empty HOME) | 57 min 38 s | whole `signoff run`, ending SIGNOFF OPEN |
 
-Both loop runs are over the 15 min budget of a schematic loop run. They were taken with six
+CI is over its 30 min aim: seven 10 us loop runs of about 30 min each, the 40 mismatch samples
+and the gate-level power run share the 8 cores. Both loop runs are over the 15 min budget of a schematic loop run. They were taken with six
 other single-thread ngspice runs on the same 8 cores. The same deck with a 100 ps time step in
 place of 20 ps takes 20 min at either corner and settles within 5 ns of the 20 ps runs, but reads
 0.2 to 0.4 points more period variation from the coarser edges, so the bench keeps 20 ps.
