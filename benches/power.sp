@@ -53,7 +53,7 @@ let half = vd / 2
 
 * LOCK VOLTAGE
 * Bisection of fixed length on the search VCO's frequency. Vectors live in the plot const,
-* because every tran opens a plot of its own.
+* because every tran opens a plot of its own. A step whose measure fails counts as too slow.
 let low = 0.3
 let high = vd - 0.3
 let vmid = 0
@@ -61,6 +61,7 @@ let fsearch = 0
 let k = 0
 while k < 9
   let vmid = (low + high) / 2
+  let fsearch = 0
   alterparam vlock = $&vmid
   reset
   tran 20p 150n

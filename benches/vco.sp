@@ -48,7 +48,10 @@ let vlist = vector(3) * 0
 let vlist[0] = 0.3
 let vlist[1] = vd - 0.3
 let vlist[2] = vd
+* A measure that fails keeps no value here, so each entry starts where its row fails: the low
+* edge far too fast, the high edge and the top at zero
 let flist = vector(3) * 0
+let flist[0] = 1e9
 let k = 0
 while k < 3
   let vx = vlist[k]
@@ -90,7 +93,7 @@ let targets = vector(2) * 0
 let targets[0] = 250
 let targets[1] = 300
 let vfound = vector(2) * 0
-let ifound = vector(2) * 0
+let ifound = vector(2) + 1e9
 let j = 0
 while j < 2
   let va = vlist[0]
@@ -100,6 +103,7 @@ while j < 2
   let n = 0
   while n < 4
     let vx = vb - fb * (vb - va) / (fb - fa)
+    let ix = 1e9
     alterparam vc = $&vx
     reset
     tran 10p 60n

@@ -172,7 +172,7 @@ C {lab_pin.sym} 920 1750 0 0 {name=l127 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 880 1780 0 0 {name=l128 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 920 1810 0 0 {name=l129 sig_type=std_logic lab=SND}
 C {lab_pin.sym} 920 1780 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {shorts the down source to its gate while off, so it stops at once and its channel charge stays off OUT. Kept weak (1.55u) so the turn-off takes as long as the turn-on, and a pulse delivers I x t} 840 1840 0 0 0.2 0.2 {}
+T {shorts the down source to its gate while off, so it stops at once. Kept weak (1.55u) so that at mid-window the channel charge taken from OUT at turn-on and returned at turn-off balance, and a pulse delivers I x t. Near VCTRL = 0.4 V they do not} 840 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1780 0 0 {name=M27 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 1810 0 0 {name=l131 sig_type=std_logic lab=ICP}
 C {lab_pin.sym} 1180 1780 0 0 {name=l132 sig_type=std_logic lab=UP}

@@ -27,7 +27,7 @@ with estimated wire loads, and no block is drawn yet. Each comes from `signoff s
 signoff/osatune.toml BENCH --corner CORNER [--at n=N]` on this tree, one run a cell; `signoff
 run` in CI repeats every one of them. Rows marked pending are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Run (schematic) |
 |---|---|---|---|---|---|
 | settle, N = 20 | 8 us | 2.74 us | 4.43 us | 2.43 us | `pll` |
 | settle, N = 30 | 8 us | 3.37 us | 6.23 us | 3.13 us | `pll` |
@@ -47,7 +47,7 @@ run` in CI repeats every one of them. Rows marked pending are listed in `signoff
 
 The project's own rows:
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Run (schematic) |
 |---|---|---|---|---|---|
 | iref (at 27 C) | 8.7 to 11.3 uA | 9.94 uA | 8.74 uA | 11.28 uA | `iref` |
 | vco_low, VCTRL = 0.30 V | 180 MHz | 102 MHz | 51 MHz | 140 MHz | `vco` |

@@ -146,3 +146,22 @@ Figures are from schematic runs with `signoff sim` at the corner named.
 - Symptom: the divider speed bench with three gate netlists took 17 min for 0.6 us at tt.
 - Cause: about 1200 PSP devices at a 20 ps step limit.
 - Fix: two dividers (N = 3 and 30, the reload extremes) and no step limit below the default.
+
+## Benches
+
+### Lock-voltage search stepped on stale values
+
+- Symptom: the first power run printed no power, with `alterparam vlock=` refused nine times.
+- Cause: every `tran` in a control block opens a plot of its own, so the bounds of the bisection,
+  kept in the plot of the first run, were out of sight in the next.
+- Fix: the search keeps its vectors in the plot `const` and writes to it by name, as the vco
+  bench does. A step whose measure fails counts as too slow.
+
+### A failed measure could pass a row
+
+- Symptom: found by reading the vco bench. Its frequencies started at zero, so a ring that did
+  not run at the low window edge would have read 0 MHz and met the 180 MHz bound.
+- Cause: a measure that fails in a control block leaves the vector that should hold its result
+  at its starting value.
+- Fix: each figure starts where its row fails (the low edge at 1 GHz, the high edge at zero, the
+  current at 300 MHz at 1e9 uA).
