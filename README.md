@@ -124,7 +124,7 @@ listed with their reasons in `signoff/pending`, which `signoff run` prints.
 |---|---|---|
 | `signoff sim signoff/osatune.toml pll --corner tt --at n=25` | 29 min 22 s | 2226 CLKOUT edges, t_settle_us = 2.93 |
 | `signoff sim signoff/osatune.toml pll --corner ss_cold --at n=30` | 27 min 35 s | t_settle_us = 6.23 |
-| `signoff sim signoff/osatune.toml power --corner tt` | 25 min 9 s | gate-level divider, 1.5 us |
+| `signoff sim signoff/osatune.toml power --corner tt` | 25 min 9 s | gate-level divider, 1.5 us; a second run with other jobs on the machine passed 30 min, so the bench allows 60 |
 | `make test` in CI (`.ci/run`, 8 cores, clean clone, empty HOME) | 57 min 38 s | whole `signoff run`, ending SIGNOFF OPEN |
 
 CI is over its 30 min aim: seven 10 us loop runs of about 30 min each, the 40 mismatch samples
