@@ -6,7 +6,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CELLS := bias itrim cp lpf vco_stage vco pfd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl gates test signoff clean
+.PHONY: all netlists rtl gates layout venv test signoff clean
 
 all: netlists rtl gates
 
@@ -47,10 +47,39 @@ build/synth/divider_gates.v: rtl/divider.sv synth/divider.ys build/synth/typ.lib
 build/synth/divider_gates.spice: build/synth/divider_gates.v synth/gates_to_spice.py
 	python3 synth/gates_to_spice.py $< $(STDCELL_SPICE) $@
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := bias
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+all: layout
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1
+	@test -s $@ || (tail -20 build/layout/$*.magic.log; false)
+	python3 layout/extblock.py $@
+
+# PYTHON
+# A virtual environment under build/ holds pytest and numpy, because the system python3 of a
+# Debian machine is externally managed. Its bin folder leads PATH in every check below, so the
+# benches' post scripts run in it too.
+VENV := build/venv
+VENV_PATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # CHECKS
-test: all
-	python3 -m pytest -q tests
-	signoff run signoff/osatune.toml
+test: all venv
+	$(VENV_PATH) python3 -m pytest -q tests
+	$(VENV_PATH) signoff run signoff/osatune.toml
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 cpmatch bench: up and down pump current at the VCTRL of 250 MHz
-.param trim=4 vc=0.6 level=0.6 upb=1 dn=0
+.param vc=0.6 level=0.6 upb=1 dn=0
 
 * SUPPLIES
 vdd VDD 0 {vdd}

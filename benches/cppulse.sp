@@ -1,5 +1,4 @@
 cppulse bench: charge of 300, 450 and 600 ps pump pulses against I x t
-.param trim=4
 
 * SUPPLIES
 vdd VDD 0 {vdd}

@@ -3,8 +3,6 @@ Osatune supply current in power-down, divider as gates
 .include $ROOT/build/synth/divider_gates.spice
 
 .param n=25
-* Trim codes the trim bench picks at tt, ss_cold and ff_hot, told apart by their supply
-.param trim={vdd < 1.14 ? 7 : vdd > 1.26 ? 1 : 4}
 
 * SUPPLY
 * The bench's own drivers sit on a supply of their own, out of the macro's current

@@ -3,8 +3,6 @@ Osatune wake-up from power-down, whole loop
 .include $ROOT/spice/divider_cosim.spice
 
 .param n=25
-* Trim codes the trim bench picks at tt, ss_cold and ff_hot, told apart by their supply
-.param trim={vdd < 1.14 ? 7 : vdd > 1.26 ? 1 : 4}
 .param tpd=0.1u
 
 * SUPPLY

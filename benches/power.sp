@@ -3,8 +3,6 @@ Osatune power at lock, divider as gates
 .include $ROOT/build/synth/divider_gates.spice
 
 .param n=25
-* Trim codes the trim bench picks at tt, ss_cold and ff_hot, told apart by their supply
-.param trim={vdd < 1.14 ? 7 : vdd > 1.26 ? 1 : 4}
 .param vlock=0.6 searching=1
 
 * SUPPLY
