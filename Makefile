@@ -47,21 +47,6 @@ build/synth/divider_gates.v: rtl/divider.sv synth/divider.ys build/synth/typ.lib
 build/synth/divider_gates.spice: build/synth/divider_gates.v synth/gates_to_spice.py
 	python3 synth/gates_to_spice.py $< $(STDCELL_SPICE) $@
 
-# LAYOUT
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := bias
-
-layout: $(LAYOUTS:%=build/layout/%.gds)
-
-all: layout
-
-build/layout/%.gds: layout/%.tcl layout/extblock.py
-	@mkdir -p build/layout
-	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1
-	@test -s $@ || (tail -20 build/layout/$*.magic.log; false)
-	python3 layout/extblock.py $@
-
 # PYTHON
 # A virtual environment under build/ holds pytest and numpy, because the system python3 of a
 # Debian machine is externally managed. Its bin folder leads PATH in every check below, so the
@@ -76,10 +61,27 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := bias
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+all: layout
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py $(VENV)/installed
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1
+	@test -s $@ || (tail -20 build/layout/$*.magic.log; false)
+	$(VENV_PATH) python3 layout/extblock.py $@
+
 # CHECKS
 test: all venv
 	$(VENV_PATH) python3 -m pytest -q tests
 	$(VENV_PATH) signoff run signoff/osatune.toml
+	$(VENV_PATH) signoff run signoff/core.toml
+	$(VENV_PATH) signoff run signoff/crossings.toml
 
 clean:
 	rm -rf build

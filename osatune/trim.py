@@ -5,6 +5,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from . import rawfile
+from .settle import SettleError, rising_crossings
+
 TARGET_A = 20e-6
 CODES = range(8)
 MID_CODE = 4
@@ -14,6 +19,14 @@ EDGE_V = 0.30
 PICK_TEMP = 27
 DRIFT_TEMPS = (-40, 85)
 MODES = ("up", "dn")
+
+# Lock voltages: VCTRL where the vco runs at 200 and 300 MHz, and at 250 MHz, the mid lock voltage
+LOCK_HZ = (200e6, 250e6, 300e6)
+MID_HZ = 250e6
+SWEEP_START_V = 0.20
+SWEEP_STEP_V = 0.10
+HOLD_S = 80e-9
+SETTLE_S = 30e-9
 
 ROW = re.compile(r"^trimrow\s+(.*)$", re.M)
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
@@ -27,11 +40,61 @@ class TrimError(ValueError):
 
 
 def window(supply):
-    return (EDGE_V, round(supply / 2, 3), round(supply - EDGE_V, 3))
+    return (EDGE_V, round(supply - EDGE_V, 3))
 
 
 def key(code, supply, level, mode):
     return (int(code), round(float(supply), 3), round(float(level), 3), mode)
+
+
+# LOCK VOLTAGES
+
+def sweep_levels(supply):
+    """VCTRL steps of the frequency sweep, from SWEEP_START_V up to the supply."""
+    count = int(math.floor((supply - SWEEP_START_V) / SWEEP_STEP_V + 1e-9)) + 1
+    return [round(SWEEP_START_V + SWEEP_STEP_V * k, 3) for k in range(count)]
+
+
+def step_frequencies(time, clock, supply, levels, hold=HOLD_S, settle=SETTLE_S):
+    """Mean frequency of the clock in each hold of the staircase, after its settling time.
+
+    A hold with fewer than three edges reads 0 Hz: the ring is slower than the hold can count, or stopped."""
+    try:
+        edges = rising_crossings(time, clock, supply / 2)
+    except SettleError as error:
+        raise TrimError(f"frequency sweep at {supply} V: {error}") from None
+    if time[-1] < len(levels) * hold * 0.999:
+        raise TrimError(f"frequency sweep at {supply} V ends at {time[-1]:g} s, before its last step")
+    found = []
+    for k in range(len(levels)):
+        inside = edges[(edges >= k * hold + settle) & (edges <= (k + 1) * hold)]
+        found.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 3 else 0.0)
+    return found
+
+
+def lock_voltage(levels, frequencies, target):
+    """VCTRL at which the frequency crosses target, by linear interpolation between the sweep steps.
+
+    The curve must rise through the target exactly once; a flat or falling step or a target out of reach is an error."""
+    levels, frequencies = np.asarray(levels, float), np.asarray(frequencies, float)
+    if levels.size != frequencies.size or levels.size < 2:
+        raise TrimError("the sweep needs two steps or more, each with a frequency")
+    below = frequencies < target
+    crossings = np.nonzero(below[:-1] & ~below[1:])[0]
+    if crossings.size == 0:
+        raise TrimError(f"the vco does not cross {target / 1e6:g} MHz between {levels[0]} and {levels[-1]} V")
+    if crossings.size > 1:
+        raise TrimError(f"the vco crosses {target / 1e6:g} MHz {crossings.size} times: "
+                        f"{np.round(frequencies / 1e6, 1).tolist()} MHz")
+    k = crossings[0]
+    share = (target - frequencies[k]) / (frequencies[k + 1] - frequencies[k])
+    return float(levels[k] + share * (levels[k + 1] - levels[k]))
+
+
+def lock_levels(sweeps):
+    """{supply: (VCTRL at each of LOCK_HZ)} from {supply: (levels, frequencies)}."""
+    return {supply: tuple(round(lock_voltage(levels, found, target), 3) for target in LOCK_HZ)
+            for supply, (levels, found) in sweeps.items()}
 
 
 # TABLE PARSING
@@ -65,40 +128,45 @@ def current(table, code, supply, level, mode):
         raise TrimError(f"missing current: code {code}, {supply} V, OUT at {level} V, {mode}") from None
 
 
-def mean_current(table, code, supply=NOMINAL_SUPPLY, level=None):
-    level = supply / 2 if level is None else level
+def mean_current(table, code, level, supply=NOMINAL_SUPPLY):
     return (current(table, code, supply, level, "up") + current(table, code, supply, level, "dn")) / 2
 
 
 # FIGURES
 
-def pick_code(table, target=TARGET_A):
-    """The code whose mean of up and down current at 1.2 V and mid window lies nearest the target."""
-    distance = {code: abs(mean_current(table, code) - target) for code in CODES}
+def pick_code(table, level, target=TARGET_A):
+    """The code whose mean of up and down current at 1.2 V and the mid lock voltage lies nearest the target."""
+    distance = {code: abs(mean_current(table, code, level) - target) for code in CODES}
     return min(CODES, key=lambda code: (distance[code], code))
 
 
-def worst_error_pct(table, code, target=TARGET_A):
-    """Worst |error| in % of the up and of the down current over every supply and the window."""
+def worst_error_pct(table, code, levels, target=TARGET_A):
+    """Worst |error| in % of the up and of the down current over {supply: levels}."""
     errors = [abs(current(table, code, supply, level, mode) / target - 1) * 100
-              for supply in SUPPLIES for level in window(supply) for mode in MODES]
+              for supply, some in levels.items() for level in some for mode in MODES]
+    if not errors:
+        raise TrimError("no supply or level to judge the error over")
     return max(errors)
 
 
-def drift_pct(cold, warm, hot, code):
+def drift_pct(cold, warm, hot, code, level):
     """Change of the mean current from the cold to the hot table, in % of its value in the warm one."""
-    reference = mean_current(warm, code)
+    reference = mean_current(warm, code, level)
     if reference <= 0:
         raise TrimError(f"the current at code {code} is not positive ({reference:g} A)")
-    return (mean_current(hot, code) - mean_current(cold, code)) / reference * 100
+    return (mean_current(hot, code, level) - mean_current(cold, code, level)) / reference * 100
 
 
-def figures(warm, cold, hot):
-    code = pick_code(warm)
+def figures(warm, cold, hot, locks):
+    mid = locks[NOMINAL_SUPPLY][LOCK_HZ.index(MID_HZ)]
+    code = pick_code(warm, mid)
+    edges = {supply: window(supply) for supply in locks}
     return {
-        "err_pct": worst_error_pct(warm, code),
-        "untrimmed_err_pct": worst_error_pct(warm, MID_CODE),
-        "drift_pct": drift_pct(cold, warm, hot, code),
+        "err_pct": worst_error_pct(warm, code, locks),
+        "err_window_pct": worst_error_pct(warm, code, edges),
+        "untrimmed_err_pct": worst_error_pct(warm, MID_CODE, locks),
+        "drift_pct": drift_pct(cold, warm, hot, code, mid),
+        "v_lock_mid_v": mid,
         "code": code,
     }
 
@@ -122,7 +190,22 @@ def reference_lines(netlist_text):
     raise TrimError("the netlist has no bias subcircuit; list bias in the bench's cells")
 
 
-def deck(header, netlist, temp, full, reference):
+def sweep_deck(header, netlist, temp, supply):
+    """The vco on a VCTRL staircase, loaded as in the macro by the clock and divider buffers."""
+    levels = sweep_levels(supply)
+    points = " ".join(f"{k * HOLD_S:.7g} {level} {(k + 1) * HOLD_S - 0.1e-9:.7g} {level}"
+                      for k, level in enumerate(levels))
+    return "\n".join([f"* vco sweep at {temp} C and {supply} V", f".include {header}", f".include {netlist}",
+                      f".temp {temp}", f"vsup vdd 0 {supply}", "vpd pd 0 0", f"vctl vctrl 0 pwl({points})",
+                      "xvco vdd 0 pd vctrl ckv vco",
+                      "xdrive ckouta ckv vdd 0 sg13g2_buf_2", "xckbuf ckd ckv vdd 0 sg13g2_buf_2",
+                      "cdrive ckouta 0 20f", "cckbuf ckd 0 10f",
+                      ".option method=gear reltol=1e-4", ".control", "set filetype=binary",
+                      f"tran 10p {len(levels) * HOLD_S:.4g} 0 50p", f"write sweep_{supply}.raw v(ckv) v(vctrl)",
+                      ".endc", ".end", ""])
+
+
+def table_deck(header, netlist, temp, levels, reference):
     lines = [f"* trim table at {temp} C", f".include {header}", f".include {netlist}", f".temp {temp}",
              ".param supply=1.2 level=0.6 t0=0 t1=0 t2=0 upb=0 dn=0",
              "vsup vdd 0 {supply}", "vpd pd 0 0", *reference,
@@ -132,11 +215,10 @@ def deck(header, netlist, temp, full, reference):
              "vupb upb 0 {upb*supply}", "vup up 0 {(1-upb)*supply}",
              "vdn dn 0 {dn*supply}", "vdnb dnb 0 {(1-dn)*supply}",
              "vout out 0 {level}", ".control"]
-    supplies = SUPPLIES if full else (NOMINAL_SUPPLY,)
     for code in CODES:
         bits = [(code >> bit) & 1 for bit in range(3)]
-        for supply in supplies:
-            for level in (window(supply) if full else (supply / 2,)):
+        for supply, some in levels.items():
+            for level in some:
                 for mode in MODES:
                     # The up source delivers into vout, so its current reads positive, and the down one negative.
                     sign = "" if mode == "up" else "-"
@@ -150,7 +232,7 @@ def deck(header, netlist, temp, full, reference):
     return "\n".join(lines)
 
 
-def simulate(folder, name, text, temp):
+def run(folder, name, text, temp):
     path = Path(folder, f"{name}.sp")
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -159,7 +241,21 @@ def simulate(folder, name, text, temp):
     if done.returncode != 0:
         raise TrimError(f"ngspice exited with {done.returncode} on {path}")
     check_log(log, temp)
-    return parse_rows(log)
+    return log
+
+
+def sweep(folder, header, netlist):
+    """{supply: (levels, frequencies)} of the vco at 27 C."""
+    found = {}
+    for supply in SUPPLIES:
+        run(folder, f"sweep_{supply}", sweep_deck(header, netlist, PICK_TEMP, supply), PICK_TEMP)
+        try:
+            vectors = rawfile.read(Path(folder, f"sweep_{supply}.raw"))
+        except rawfile.RawError as error:
+            raise TrimError(str(error)) from None
+        levels = sweep_levels(supply)
+        found[supply] = (levels, step_frequencies(vectors["time"], vectors["v(ckv)"], supply, levels))
+    return found
 
 
 def main():
@@ -170,13 +266,18 @@ def main():
         return 2
     try:
         reference = reference_lines(Path(netlist).read_text())
-        warm = simulate(folder, "trim_27", deck(header, netlist, PICK_TEMP, True, reference), PICK_TEMP)
-        cold, hot = (simulate(folder, f"trim_{temp}", deck(header, netlist, temp, False, reference), temp)
+        locks = lock_levels(sweep(folder, header, netlist))
+        judged = {supply: locks[supply] + window(supply) for supply in SUPPLIES}
+        warm = parse_rows(run(folder, "trim_27", table_deck(header, netlist, PICK_TEMP, judged, reference), PICK_TEMP))
+        mid = {NOMINAL_SUPPLY: (locks[NOMINAL_SUPPLY][LOCK_HZ.index(MID_HZ)],)}
+        cold, hot = (parse_rows(run(folder, f"trim_{temp}", table_deck(header, netlist, temp, mid, reference), temp))
                      for temp in DRIFT_TEMPS)
-        found = figures(warm, cold, hot)
+        found = figures(warm, cold, hot, locks)
     except (TrimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    for supply in SUPPLIES:
+        print("lock voltages at {} V: {}".format(supply, ", ".join(f"{level:.3f} V" for level in locks[supply])))
     for name, value in found.items():
         print(f"{name} = {value}" if name == "code" else f"{name} = {value:.4f}")
     return 0

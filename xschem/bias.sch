@@ -163,19 +163,3 @@ m=1
 C {lab_pin.sym} 300 2450 0 0 {name=l89 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 300 2510 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {sets IREF, 62 squares} 240 2540 0 0 0.2 0.2 {}
-T {WIRE LOADS} 240 2700 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2760 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 300 2730 0 0 {name=l91 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 300 2790 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {gate line across six PMOS} 240 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2760 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 2730 0 0 {name=l93 sig_type=std_logic lab=N1B}
-C {lab_pin.sym} 600 2790 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {gate line across five NMOS} 540 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 2760 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 2730 0 0 {name=l95 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 900 2790 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 2760 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 2730 0 0 {name=l97 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 1200 2790 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {route to the itrim input} 1140 2820 0 0 0.2 0.2 {}
