@@ -4,9 +4,8 @@ cppulse bench: charge of 300, 450 and 600 ps pump pulses against I x t
 vdd VDD 0 {vdd}
 vpd PD 0 0
 
-* REFERENCE STAND-IN
-* A 10 uA source stands in for the bias output, whose own bench covers it.
-iref0 VDD IREF 10u
+* REFERENCE
+xbias VDD 0 PD IREF bias
 
 * TRIM CODE
 vt0 TRIM0 0 {vdd*(trim-2*floor(trim/2))}

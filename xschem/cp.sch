@@ -167,15 +167,53 @@ C {lab_pin.sym} 300 1810 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1780 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 1750 0 0 {name=l125 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 600 1810 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1780 0 0 {name=M26 w=1.55u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.27e-13 ad=5.27e-13 ps=3.78e-06 pd=3.78e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1780 0 0 {name=M26 w=1.85u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.29e-13 ad=6.29e-13 ps=4.38e-06 pd=4.38e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 1750 0 0 {name=l127 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 880 1780 0 0 {name=l128 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 920 1810 0 0 {name=l129 sig_type=std_logic lab=SND}
 C {lab_pin.sym} 920 1780 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {shorts the down source to its gate while off, so it stops at once. Kept weak (1.55u) so that at mid-window the channel charge taken from OUT at turn-on and returned at turn-off balance, and a pulse delivers I x t. Near VCTRL = 0.4 V they do not} 840 1840 0 0 0.2 0.2 {}
+T {shorts the down source to its gate while off, so it stops at once. The width (1.85u) sets the balance of turn-on and turn-off charge, so that 300 to 600 ps pulses deliver I x t with the kick network on DNB} 840 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1780 0 0 {name=M27 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 1810 0 0 {name=l131 sig_type=std_logic lab=ICP}
 C {lab_pin.sym} 1180 1780 0 0 {name=l132 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 1220 1750 0 0 {name=l133 sig_type=std_logic lab=SPU}
 C {lab_pin.sym} 1220 1780 0 0 {name=l134 sig_type=std_logic lab=VDD}
 T {same for the up source, 2u} 1140 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 2060 0 0 {name=R1
+w=0.5e-6
+l=7.5e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 300 2030 0 1 {name=l135 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 300 2090 0 1 {name=l136 sig_type=std_logic lab=KC}
+T {about 4 kOhm, delays the compensation edge to the fall of SND} 240 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2060 0 0 {name=C7 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2030 0 0 {name=l137 sig_type=std_logic lab=KC}
+C {lab_pin.sym} 600 2090 0 0 {name=l138 sig_type=std_logic lab=OUT}
+T {kick compensation, 31 fF times VDD cancels the charge that the down sources take from OUT while they conduct} 540 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 2060 0 0 {name=C8 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 2030 0 0 {name=l139 sig_type=std_logic lab=BT}
+C {lab_pin.sym} 900 2090 0 0 {name=l140 sig_type=std_logic lab=PDB}
+T {wake-up timer, 0.34 pF lifts BT to near VDD when PD falls} 840 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2060 0 0 {name=M28 w=0.15u l=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 2030 0 0 {name=l141 sig_type=std_logic lab=BT}
+C {lab_pin.sym} 1180 2060 0 0 {name=l142 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 2090 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2060 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {discharges BT in about 0.15 us; holds it at VSS in power-down, where it carries no current} 1140 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2060 0 0 {name=M29 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 2030 0 0 {name=l145 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 1480 2060 0 0 {name=l146 sig_type=std_logic lab=BT}
+C {lab_pin.sym} 1520 2090 0 0 {name=l147 sig_type=std_logic lab=BS}
+C {lab_pin.sym} 1520 2060 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {wake-up boost, pulls ICP below its level so that the leg overdrives VBN; the diodes then settle both lines from the fast side} 1440 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2060 0 0 {name=M30 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 2030 0 0 {name=l149 sig_type=std_logic lab=BS}
+C {lab_pin.sym} 1780 2060 0 0 {name=l150 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1820 2090 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 2060 0 0 {name=l152 sig_type=std_logic lab=VSS}
+T {stacked under the boost, off in power-down: cuts its leakage from ICP (at VDD there) from 70 nA to 3 nA at ff_hot} 1740 2120 0 0 0.2 0.2 {}

@@ -1,0 +1,83 @@
+cpkick bench: net and peak charge that one reset pulse puts on OUT, over the control window
+
+* SUPPLIES
+vdd VDD 0 {vdd}
+vpd PD 0 0
+
+* REFERENCE
+xbias VDD 0 PD IREF bias
+
+* TRIM CODE
+vt0 TRIM0 0 {vdd*(trim-2*floor(trim/2))}
+vt1 TRIM1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2 TRIM2 0 {vdd*floor(trim/4)}
+
+* RESET PULSE DRIVE
+* One edge feeds both sides, so the UP and DN pulses are equal, about 420 ps at the switch gates.
+* The output stages copy the pfd's, where the true output passes a transmission gate so that it
+* switches together with the complement. The first pulse is not measured, so the measured one
+* follows it by 0.1 us, as in lock.
+vps PS 0 pwl(0 0 0.1u 0 0.10005u {vdd} 0.10042u {vdd} 0.10047u 0
++ 0.2u 0 0.20005u {vdd} 0.20042u {vdd} 0.20047u 0)
+xua UPA PS VDD 0 sg13g2_inv_1
+xub UPC UPA VDD 0 sg13g2_inv_1
+xuf UPB UPC VDD 0 sg13g2_inv_2
+xmutn UPT VDD UPA 0 sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xmutp UPT 0 UPA VDD sg13_lv_pmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xur UP UPT VDD 0 sg13g2_inv_2
+xda DNA PS VDD 0 sg13g2_inv_1
+xdb DNC DNA VDD 0 sg13g2_inv_1
+xdf DNB DNC VDD 0 sg13g2_inv_2
+xmdtn DNT VDD DNA 0 sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xmdtp DNT 0 DNA VDD sg13_lv_pmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+xdr DN DNT VDD 0 sg13g2_inv_2
+
+* DEVICES UNDER TEST
+xtrim VDD 0 PD IREF TRIM0 TRIM1 TRIM2 ICP itrim
+xcp VDD 0 PD UP UPB DN DNB ICP OUT cp
+
+* OUTPUT HELD AT THE LEVEL
+.param frac=0.5
+vout OUT 0 {0.3+frac*(vdd-0.6)}
+
+.option method=gear reltol=1e-4
+
+.control
+set noaskquit
+setplot const
+let kick_fc = 0
+let kick_peak_fc = 0
+let i_idle_max_na = 0
+let k = 0
+
+* FIVE LEVELS FROM 0.30 V TO VDD - 0.30 V
+* The idle current is taken from 5 ns before the pulse and removed from the charge, because it
+* flows whether the pump pulses or not. It is printed on its own.
+while k < 5
+  let fx = k / 4
+  alterparam frac = $&fx
+  reset
+  tran 5p 0.26u 0 20p
+  meas tran i_idle avg i(vout) from=0.15u to=0.195u
+  meas tran q_window integ i(vout) from=0.199u to=0.25u
+  let i_net = (i(vout) - i_idle) * (time ge 0.199u)
+  let q_run = integ(i_net) * (time le 0.25u)
+  let q_net = abs(q_window - i_idle * 0.051u) * 1e15
+  let q_peak = vecmax(abs(q_run)) * 1e15
+  let i_na = abs(i_idle) * 1e9
+  if q_net > const.kick_fc
+    let const.kick_fc = q_net
+  end
+  if q_peak > const.kick_peak_fc
+    let const.kick_peak_fc = q_peak
+  end
+  if i_na > const.i_idle_max_na
+    let const.i_idle_max_na = i_na
+  end
+  setplot const
+  let k = k + 1
+end
+print kick_fc kick_peak_fc i_idle_max_na
+.endc
+
+.end

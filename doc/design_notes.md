@@ -1,7 +1,8 @@
 # Design notes
 
-Each note records a design failure met while building the first cut, with its cause and the fix.
-Figures are from schematic runs with `signoff sim` at the corner named.
+Each note records a design failure met while building the design, with its cause and the fix.
+Figures are from `signoff sim` runs at the corner named, on the schematic unless the note says
+that a cell was drawn.
 
 ## Bias
 
@@ -97,6 +98,51 @@ Figures are from schematic runs with `signoff sim` at the corner named.
   after PD falls and VBN 0.94 to 1.07 us, above the 0.5 us of the wake-up budget. A wake-up boost
   leg in itrim is left for the next step.
 
+### The reset kick is a peak, not a net charge
+
+- Symptom: each reset pulse moved +37 fC (tt) to +42 fC (ff_hot) onto OUT and back, while the
+  net charge stayed under 5 fC (`cpkick`, OUT held at five levels over the control window).
+- Cause: the drain share of the down sources' channel charge follows their common source node
+  as it falls and rises. The up source, at half the area, takes back less.
+- First attempt: a capacitor straight from DNB to OUT only moved the peak to the turn-off edge,
+  because the source node rises only after DN has fallen.
+- Fix: 31 fF of cap_cmim from DNB through 4 kOhm of rppd to OUT. The RC lines the compensating
+  edge up with the source node. The peak is now 13 to 21 fC and the net 2.2 to 5.0 fC.
+
+### Down off-switch retuned
+
+- Symptom: the 300 ps down pulse read +11.3% at ff_hot after the kick compensation went in.
+- Cause: the RC on DNB slows the gate of the down off-switch.
+- Fix: the off-switch from 1.55 um to 1.85 um. pump_pulse reads 4.2, 6.9 and 8.4% at tt,
+  ss_cold and ff_hot.
+
+### Idle current into OUT at the low window edge (open)
+
+- Symptom: with OUT at 0.30 V the idle current into the pump is 385 nA at tt, 95 nA at ss_cold
+  and 635 nA at ff_hot. It falls to about 2 nA by 0.48 V.
+- Cause: with its source held at VBN while the switch is open, the off down device sees OUT as
+  its source, with VBN - OUT across gate and source, near the threshold there.
+- Not fixed yet. A drain-side switch would remove it, and a lower VBN is ruled out by matching.
+  The loop is judged with it in place.
+
+### Gate-line wake-up boost
+
+- Symptom: the two mirror gate lines took 0.4 to 1.1 us to settle after PD falls.
+- Fix: a one-shot made of 0.34 pF from PDB to a node that a long NMOS (0.15 um by 12 um)
+  discharges. For its first few hundred ns it turns on a sink that pulls ICP below its level,
+  the second PMOS leg then overdrives VBN, and both diode lines settle from the fast side. A
+  PDB switch under the sink keeps its leakage out of power-down (cp 31 nA at ff_hot).
+- What did not work: a stronger or longer sink left VBN at 1.1 V and 8 to 15% off at 0.5 us.
+  Moving charge from ICP to VBN through one transistor stalled at ss_cold, where the final ICP
+  level (0.50 V) lies below that of VBN (0.53 V).
+
+### Gate lines slow with the drawn bias at ss_cold
+
+- Symptom: `cpwake` read 15.7% at ss_cold with the drawn bias, against 3.2% with its schematic.
+- Cause: the drawn bias carries 418 fF of wiring against 50 fF estimated, so IREF rises about
+  0.35 us after PD falls at ss_cold instead of 0.15 us. Each diode line needs the full current at
+  its own level, and no boost in the pump can hold a line before IREF arrives.
+
 ## Oscillator and filter
 
 ### Kvco twice the planned value
@@ -146,6 +192,35 @@ Figures are from schematic runs with `signoff sim` at the corner named.
 - Symptom: the divider speed bench with three gate netlists took 17 min for 0.6 us at tt.
 - Cause: about 1200 PSP devices at a 20 ps step limit.
 - Fix: two dividers (N = 3 and 30, the reload extremes) and no step limit below the default.
+
+## Drawn core
+
+### VSS shorted to PD in LVS
+
+- Symptom: the first bias layout failed LVS with VSS and PD merged.
+- Cause: a net that is both a source or drain and a gate in one row (VSS on the dummies) took the
+  gate rail's position, so its Metal1 ran down through the gate pads.
+- Fix: separate rail tables above and below each row.
+
+### Via and metal rules at the resistor ends
+
+- Symptom: V1.b, and Metal2 and Metal3 areas under 0.144 um2, at the rppd ends.
+- Cause: the kit's rppd generator draws its own Via1 by default, on top of the script's, and
+  0.3 um via pads and single-contact trunks were too small.
+- Fix: `vias 0` on the generator, 0.5 um pads, trunks at least 0.7 um long.
+
+### Metal1 spacing at the 0.13 um devices
+
+- Symptom: M1.b at the short devices of the bias.
+- Cause: the gate line came within 0.14 um of a source and drain strip.
+- Fix: gate lines start at the pad centre and source and drain lines at the active centre.
+
+### Slower start once drawn
+
+- Symptom: bias_startup at ss_cold went from 0.44 us on the schematic to 0.64 us drawn.
+- Cause: 418 fF of wiring against the 50 fF estimate (120 fF on N1B, 75 fF on the start-up node)
+  because the rails run the full width to the trunks.
+- Fix: still inside the 1 us row. The effect on the pump's gate lines is the note above.
 
 ## Benches
 
