@@ -29,7 +29,10 @@ ctree CLKOUT 0 200f
 .option method=gear
 .control
 save v(clkout) v(pd) v(xdut.vctrl) i(vdd)
-tran 20p 10u
+* The d_cosim divider makes ngspice lower trtol to 1 for the whole circuit. xtrtol keeps the
+* default of 7, and the step cap of 30 ps holds period_pp within 0.05 points of a 20 ps run.
+set xtrtol=7
+tran 20p 10u 0 30p
 set filetype=binary
 write pll.raw v(clkout) v(pd) v(xdut.vctrl) i(vdd)
 meas tran vctrl_end_v avg v(xdut.vctrl) from=9u to=10u

@@ -222,6 +222,42 @@ that a cell was drawn.
   because the rails run the full width to the trunks.
 - Fix: still inside the 1 us row. The effect on the pump's gate lines is the note above.
 
+## Run cost
+
+### Loop runs four times over budget
+
+- Symptom: a 10 us `pll` run took 27 to 29 min in CI against a budget of 12 CPU-min.
+- Cause: the profile of one run at tt, N = 25 (first-cut blocks, schematic) reads 232,000 to
+  508,000 accepted time points and 3.5 to 4.7 Newton iterations each. About 80% of the time is
+  spent loading the matrix, about 1.3 ms an iteration for some 190 PSP devices through OSDI,
+  so the cost follows the device count times the time points. ngspice also lowers trtol from 7
+  to 1 for the whole circuit when an XSPICE device is present (here the d_cosim divider), which
+  we had not asked for.
+- Settings tried on the same deck, each run alone on one thread with 10 to 12 other runs on the
+  eight cores (CPU time, so the loaded machine inflates all of them alike):
+
+| Setting | Accepted points | CPU time | t_settle_us | period_pp_pct |
+|---|---|---|---|---|
+| 20 ps cap, trtol 1 (landed) | | 39.6 min | 2.932 | 0.662 |
+| 20 ps cap, trtol 7 | 508,000 | 32.8 min | 2.932 | 0.684 |
+| 30 ps cap, trtol 7 | 350,000 | 22.5 min | 2.932 | 0.705 |
+| 50 ps cap, trtol 1 | 330,000 | 28.6 min | 2.936 | 0.819 |
+| 50 ps cap, trtol 7 | 232,000 | 19.1 min | 2.936 | 0.897 |
+| 50 ps cap, trtol 7, KLU | 232,000 | about 19 min | 2.936 | 0.883 |
+| 50 ps cap, trtol 7, abstol 1e-10, vntol 1e-5 | 232,000 | 19.1 min | | |
+| 50 ps cap, trtol 7, reltol 2e-3 | 213,000 | 16.8 min | 2.936 | 0.825 |
+| 100 ps cap, trtol 1 | 271,000 | 26.8 min | 2.936 | 1.121 |
+
+- The settling time hardly moves, but the period variation over the last microsecond grows with
+  the step, because the edge times of the ring carry the integration error. Cubic in place of
+  linear interpolation of the crossings changed it by less than 0.02 points, so the error is in
+  the simulation and not in the measurement.
+- Fix: `set xtrtol=7` and a 30 ps cap. At ss_cold, N = 30 the same setting reads 6.230 us and
+  0.341% against 6.23 us and 0.33% for the landed setting in the first cut's CI. That is 43%
+  less CPU than the landed setting at tt, but still about twice the 12 CPU-min budget, because
+  the device evaluations dominate. Fewer devices that switch every cycle (the pfd has 62) are
+  the next lever.
+
 ## Benches
 
 ### Lock-voltage search stepped on stale values
