@@ -253,8 +253,8 @@ that a cell was drawn.
   linear interpolation of the crossings changed it by less than 0.02 points, so the error is in
   the simulation and not in the measurement.
 - Fix: `set xtrtol=7` and a 30 ps cap. At ss_cold, N = 30 the same setting reads 6.230 us and
-  0.341% against 6.23 us and 0.33% for the landed setting in the first cut's CI. That is 43%
-  less CPU than the landed setting at tt, but still about twice the 12 CPU-min budget, because
+  0.341% in 21.9 CPU-min against 6.226 us and 0.334% in 33.9 CPU-min for the landed setting.
+  That is 35 to 43% less CPU than the landed setting, but still about twice the 12 CPU-min budget, because
   the device evaluations dominate. Fewer devices that switch every cycle (the pfd has 62) are
   the next lever.
 
