@@ -24,19 +24,19 @@ xfb3 FBO3 FB3 VDD 0 sg13g2_buf_1
 xfb30 FBO30 FB30 VDD 0 sg13g2_buf_1
 
 .option method=gear
-.tran 50p 0.6u
+.tran 50p 0.36u
 
 * RATIOS
-* Clock and divider edges are taken over the same stretch of the run, so a slow drift of the
-* oscillator after its start cancels
+* Clock and divider edges are taken over the same 60 clocks, so a slow drift of the oscillator after its
+* start cancels. One clock dropped in that stretch reads 1.7%.
 .meas tran tck1 when v(ckd)={vdd/2} rise=30
-.meas tran tck2 when v(ckd)={vdd/2} rise=180
-.meas tran f_clk_mhz param='150 / (tck2 - tck1) / 1e6'
+.meas tran tck2 when v(ckd)={vdd/2} rise=90
+.meas tran f_clk_mhz param='60 / (tck2 - tck1) / 1e6'
 .meas tran t3a when v(fbo3)={vdd/2} rise=10
-.meas tran t3b when v(fbo3)={vdd/2} rise=60
-.meas tran t30a when v(fbo30)={vdd/2} rise=2
-.meas tran t30b when v(fbo30)={vdd/2} rise=7
-.meas tran ratio3 param='(t3b - t3a) / 50 * f_clk_mhz * 1e6'
-.meas tran ratio30 param='(t30b - t30a) / 5 * f_clk_mhz * 1e6'
+.meas tran t3b when v(fbo3)={vdd/2} rise=30
+.meas tran t30a when v(fbo30)={vdd/2} rise=1
+.meas tran t30b when v(fbo30)={vdd/2} rise=3
+.meas tran ratio3 param='(t3b - t3a) / 20 * f_clk_mhz * 1e6'
+.meas tran ratio30 param='(t30b - t30a) / 2 * f_clk_mhz * 1e6'
 .meas tran ratio_err_pct param='100 * max(abs(ratio3 / 3 - 1), abs(ratio30 / 30 - 1))'
 .end

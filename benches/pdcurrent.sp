@@ -48,7 +48,9 @@ xsdiv sCKD PD N0 N1 N2 N3 N4 sFBD SDIV 0 divider
 xsfbbuf sFB sFBD SDIV 0 sg13g2_buf_1
 
 .option method=gear
-.tran 100p 1.5u
+* Everything but the reference gate's input is static, so steps of up to 5 ns serve. The REF edges
+* are breakpoints of its source and keep their own short steps.
+.tran 5n 1.5u
 
 * FIVE REFERENCE PERIODS AFTER 1 US
 .meas tran i_total avg i(vdd) from=1u to=1.5u

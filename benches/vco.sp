@@ -1,17 +1,19 @@
-vco bench: tuning range, Kvco, current and clock driver edges
-.param vc=0.6 pdhigh=0
+vco bench: tuning curve, gain at the lock voltages, V-to-I stability, current and clock driver edges
+.param vc=0.6 vpre=0.6 pdhigh=0 pdop=1
 
 * SUPPLIES
 vdd VDD 0 {vdd}
 vdv VDDV 0 {vdd}
 vdc VDDC 0 {vdd}
-vhalf HALF 0 {vdd/2}
 
 * STIMULUS
 * PD falls 2 ns into the run through a kit buffer, so the ring starts from its power-down state.
-vpd PDS 0 pwl(0 {vdd} 2n {vdd} 2.2n {pdhigh*vdd})
+* VCTRL starts at vpre and steps to vc at 40 ns. The V-to-I pulls VBP up quickly but down only
+* with the current of its input pair, which is tens of nA at 0.3 V at ss_cold, so every point is
+* approached from above.
+vpd PDS 0 pwl(0 {pdop*vdd} 2n {pdop*vdd} 2.2n {pdhigh*vdd})
 xpdbuf PD PDS VDD 0 sg13g2_buf_1
-vc VCS 0 {vc}
+vc VCS 0 pwl(0 {vpre} 40n {vpre} 41n {vc}) ac 1
 rc VCS VCTRL 1k
 
 * DEVICE UNDER TEST
@@ -24,6 +26,12 @@ xdivbuf CKD CKV VDD 0 sg13g2_buf_2
 cdiv CKD 0 10f
 
 .option method=gear reltol=1e-4
+* Newton starts from every node at VSS, where the kit buffer and the vco do not converge without
+* gmin stepping. The hints give the power-down state. With PD low the ring sits at its metastable
+* point, which still takes gmin stepping for the small-signal runs.
+.nodeset v(PD)={pdop*vdd} v(xvco.pdb)={(1-pdop)*vdd} v(xvco.vbp)={vdd-0.4*(1-pdop)*vdd}
++ v(xvco.d2)={vdd-0.4*(1-pdop)*vdd} v(xvco.n1)={vdd-0.5*(1-pdop)*vdd} v(xvco.nr)={vdd-0.5*(1-pdop)*vdd}
++ v(ckv)={0.5*(1-pdop)*vdd} v(clkout)={0.5*(1-pdop)*vdd} v(ckd)={0.5*(1-pdop)*vdd}
 
 .control
 set noaskquit
@@ -34,48 +42,57 @@ let vd = op1.vdd_op
 let vh = vd / 2
 let v10 = 0.1 * vd
 let v90 = 0.9 * vd
+let vtop = vd - 0.3
 let fx = 0
 let ix = 0
 let t_rise_ps = 0
 let t_fall_ps = 0
 let duty_pct = 0
-let i_pd_vco_na = 0
-let i_pd_drv_na = 0
-let ckv_pd_max_v = 0
+let i_pd_vco_na = 1e9
+let i_pd_drv_na = 1e9
+let ckv_pd_max_v = vd
+let vtoi_peak_db = 100
+let vtoi_bw_mhz = 0
 
-* FREQUENCY AT THE WINDOW EDGES AND THE TOP
-let vlist = vector(3) * 0
+* CURVE
+* Every run settles for 160 ns after the step and then counts five periods. A measure that fails
+* keeps no value here, so each entry starts where its row fails: the low edge far too fast, the
+* others at zero.
+let vlist = vector(5) * 0
 let vlist[0] = 0.3
-let vlist[1] = vd - 0.3
-let vlist[2] = vd
-* A measure that fails keeps no value here, so each entry starts where its row fails: the low
-* edge far too fast, the high edge and the top at zero
-let flist = vector(3) * 0
+let vlist[1] = 0.5
+let vlist[2] = 0.7
+let vlist[3] = vtop
+let vlist[4] = vd
+let flist = vector(5) * 0
 let flist[0] = 1e9
 let k = 0
-while k < 3
+while k < 5
   let vx = vlist[k]
-  alterparam vc = $&vx
-  reset
-  if k = 0
-    tran 10p 1.2u
-  else
-    tran 10p 60n
+  let vp = vtop
+  if vx > vtop
+    let vp = vx
   end
+  alterparam vc = $&vx
+  alterparam vpre = $&vp
+  reset
+  tran 10p 300n
   let vhl = const.vh
-  meas tran ta when v(ckv)=$&vhl rise=3
-  meas tran tb when v(ckv)=$&vhl rise=8
+  meas tran ta when v(ckv)=$&vhl rise=1 td=200n
+  meas tran tb when v(ckv)=$&vhl rise=6 td=200n
   let const.flist[const.k] = 5 / (tb - ta) / 1e6
-  if const.k = 1
+  if const.k = 3
     let v10l = const.v10
     let v90l = const.v90
-    meas tran r10 when v(clkout)=$&v10l rise=6
-    meas tran r90 when v(clkout)=$&v90l rise=6
-    meas tran f90 when v(clkout)=$&v90l fall=6
-    meas tran f10 when v(clkout)=$&v10l fall=6
-    meas tran tup when v(ckv)=$&vhl rise=6
-    meas tran tdn when v(ckv)=$&vhl fall=6
-    meas tran tnx when v(ckv)=$&vhl rise=7
+    meas tran r10 when v(clkout)=$&v10l rise=2 td=200n
+    let tdr = r10
+    meas tran r90 when v(clkout)=$&v90l rise=1 td=$&tdr
+    meas tran f90 when v(clkout)=$&v90l fall=2 td=200n
+    let tdf = f90
+    meas tran f10 when v(clkout)=$&v10l fall=1 td=$&tdf
+    meas tran tup when v(ckv)=$&vhl rise=2 td=200n
+    meas tran tdn when v(ckv)=$&vhl fall=2 td=200n
+    meas tran tnx when v(ckv)=$&vhl rise=3 td=200n
     let const.t_rise_ps = (r90 - r10) * 1e12
     let const.t_fall_ps = (f10 - f90) * 1e12
     let const.duty_pct = 100 * (tdn - tup) / (tnx - tup)
@@ -84,13 +101,16 @@ while k < 3
   let k = k + 1
 end
 let f_low_mhz = flist[0]
-let f_high_mhz = flist[1]
-let f_top_mhz = flist[2]
+let f_0v5_mhz = flist[1]
+let f_0v7_mhz = flist[2]
+let f_high_mhz = flist[3]
+let f_top_mhz = flist[4]
 
-* VCTRL FOR 250 AND 300 MHZ
-* Illinois regula falsi between the window edges, where the curve is monotonic.
+* LOCK VOLTAGES
+* Illinois regula falsi for 200 and 300 MHz between the window edges, where the curve is
+* monotonic. A run whose measure fails counts as too slow.
 let targets = vector(2) * 0
-let targets[0] = 250
+let targets[0] = 200
 let targets[1] = 300
 let vfound = vector(2) * 0
 let ifound = vector(2) + 1e9
@@ -98,18 +118,20 @@ let j = 0
 while j < 2
   let va = vlist[0]
   let fa = flist[0] - targets[j]
-  let vb = vlist[1]
-  let fb = flist[1] - targets[j]
+  let vb = vlist[3]
+  let fb = flist[3] - targets[j]
   let n = 0
-  while n < 4
+  while n < 5
     let vx = vb - fb * (vb - va) / (fb - fa)
+    let fx = -targets[j]
     let ix = 1e9
     alterparam vc = $&vx
+    alterparam vpre = $&vtop
     reset
-    tran 10p 60n
+    tran 10p 200n
     let vhl = const.vh
-    meas tran ta when v(ckv)=$&vhl rise=3
-    meas tran tb when v(ckv)=$&vhl rise=8
+    meas tran ta when v(ckv)=$&vhl rise=1 td=130n
+    meas tran tb when v(ckv)=$&vhl rise=6 td=130n
     meas tran iv avg i(vdv) from=ta to=tb
     let const.fx = 5 / (tb - ta) / 1e6 - const.targets[const.j]
     let const.ix = -iv * 1e6
@@ -128,30 +150,83 @@ while j < 2
   let ifound[j] = ix
   let j = j + 1
 end
-let vc_250_v = vfound[0]
-let vc_300_v = vfound[1]
+let v_lock200_v = vfound[0]
+let v_lock300_v = vfound[1]
 let i_vco_ua = ifound[1]
 
-* KVCO AROUND 250 MHZ
+* GAIN AT THE LOCK VOLTAGES
+* Local slope over +/- 25 mV. The figures start where the gain row fails. Runs above 0.35 V
+* settle within 90 ns of the step, so they count their periods from 130 ns.
+let kl = vector(2) * 0
 let fk = vector(2) * 0
+let j = 0
+while j < 2
+  let k = 0
+  while k < 2
+    let fk[k] = 0
+    let vx = vfound[j] + (2 * k - 1) * 0.025
+    alterparam vc = $&vx
+    alterparam vpre = $&vtop
+    reset
+    tran 10p 200n
+    let vhl = const.vh
+    meas tran ta when v(ckv)=$&vhl rise=1 td=130n
+    meas tran tb when v(ckv)=$&vhl rise=6 td=130n
+    let const.fk[const.k] = 5 / (tb - ta) / 1e6
+    setplot const
+    let k = k + 1
+  end
+  let kl[j] = (fk[1] - fk[0]) / 0.05
+  let j = j + 1
+end
+let kvco_min_mhz_v = 0
+let kvco_max_mhz_v = 1e9
+if kl[0] > 0
+  if kl[1] > 0
+    let kvco_min_mhz_v = kl[0]
+    let kvco_max_mhz_v = kl[1]
+    if kl[1] < kl[0]
+      let kvco_min_mhz_v = kl[1]
+      let kvco_max_mhz_v = kl[0]
+    end
+  end
+end
+
+* V-TO-I STABILITY
+* Small-signal response from VCTRL to the resistor node X with PD low, at both window edges and
+* both lock voltages. Peaking above 0 dB marks a loop short of about 65 deg of phase margin.
+alterparam pdop = 0
+alterparam pdhigh = 0
+let vac = vector(4) * 0
+let vac[0] = vlist[0]
+let vac[1] = vfound[0]
+let vac[2] = vfound[1]
+let vac[3] = vtop
+let pk = vector(4) + 100
+let bw = vector(4) * 0
 let k = 0
-while k < 2
-  let vx = vc_250_v + (2 * k - 1) * 0.025
+while k < 4
+  let vx = vac[k]
   alterparam vc = $&vx
+  alterparam vpre = $&vx
   reset
-  tran 10p 60n
-  let vhl = const.vh
-  meas tran ta when v(ckv)=$&vhl rise=3
-  meas tran tb when v(ckv)=$&vhl rise=8
-  let const.fk[const.k] = 5 / (tb - ta) / 1e6
+  ac dec 20 100k 10g
+  let gx = db(v(xvco.x))
+  meas ac pkx max gx
+  meas ac bwx when gx=-3
+  let const.pk[const.k] = pkx
+  let const.bw[const.k] = bwx / 1e6
   setplot const
   let k = k + 1
 end
-let kvco_mhz_per_v = (fk[1] - fk[0]) / 0.05
+let vtoi_peak_db = vecmax(pk)
+let vtoi_bw_mhz = vecmin(bw)
 
 * POWER-DOWN LEAKAGE
 * VCTRL sits at VSS in power-down, where the pump holds it.
+alterparam pdop = 1
 alterparam vc = 0
+alterparam vpre = 0
 alterparam pdhigh = 1
 reset
 tran 100p 200n
@@ -164,12 +239,17 @@ let const.ckv_pd_max_v = ckvmax
 setplot const
 
 echo "f_low_mhz = $&f_low_mhz"
+echo "f_0v5_mhz = $&f_0v5_mhz"
+echo "f_0v7_mhz = $&f_0v7_mhz"
 echo "f_high_mhz = $&f_high_mhz"
 echo "f_top_mhz = $&f_top_mhz"
-echo "vc_250_v = $&vc_250_v"
-echo "vc_300_v = $&vc_300_v"
-echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
+echo "v_lock200_v = $&v_lock200_v"
+echo "v_lock300_v = $&v_lock300_v"
+echo "kvco_min_mhz_v = $&kvco_min_mhz_v"
+echo "kvco_max_mhz_v = $&kvco_max_mhz_v"
 echo "i_vco_ua = $&i_vco_ua"
+echo "vtoi_peak_db = $&vtoi_peak_db"
+echo "vtoi_bw_mhz = $&vtoi_bw_mhz"
 echo "t_rise_ps = $&t_rise_ps"
 echo "t_fall_ps = $&t_fall_ps"
 echo "duty_pct = $&duty_pct"

@@ -12,7 +12,7 @@ C {lab_pin.sym} -400 -170 0 1 {name=l2 sig_type=std_logic lab=VSS}
 T {ZERO RESISTOR} -120 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -100 -150 0 0 {name=R1
 w=1e-6
-l=28.9e-6
+l=46.2e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -21,7 +21,7 @@ m=1
 }
 C {lab_pin.sym} -100 -180 0 1 {name=l3 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} -100 -120 0 1 {name=l4 sig_type=std_logic lab=NZ}
-T {1 um wide for low 1/f noise and spread} -40 -170 0 0 0.2 0.2 {}
+T {12 kOhm, 1 um wide for low 1/f noise and spread} -40 -170 0 0 0.2 0.2 {}
 T {C1} -120 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -100 50 0 0 {name=C1_1
 model=cap_cmim
@@ -90,11 +90,11 @@ T {7 equal units of 7.9 pF, under the 8 pF PCell limit, top plate on NZ} -100 11
 T {C2} 500 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 520 -150 0 0 {name=C2
 model=cap_cmim
-w=36.5e-6
-l=36.5e-6
+w=28.9e-6
+l=28.9e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 520 -180 0 1 {name=l17 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 520 -120 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {top plate on VCTRL} 580 -170 0 0 0.2 0.2 {}
+T {1.25 pF, C1/C2 = 44 for about 51 deg sampled margin over 435 to 585 MHz/V, top plate on VCTRL} 580 -170 0 0 0.2 0.2 {}

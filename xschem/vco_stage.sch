@@ -17,7 +17,6 @@ C {ipin.sym} -380 -80 0 0 {name=p5 lab=IN}
 C {lab_pin.sym} -380 -80 0 1 {name=l5 sig_type=std_logic lab=IN}
 C {opin.sym} -380 -50 0 0 {name=p6 lab=OUT}
 C {lab_pin.sym} -380 -50 0 1 {name=l6 sig_type=std_logic lab=OUT}
-
 T {STARVED INVERTER} -60 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MSP
 l=0.5u
@@ -30,43 +29,40 @@ as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 20 -180 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 -150 0 0 {name=l8 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 -150 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -120 0 1 {name=l10 sig_type=std_logic lab=SP}
-T {same W/L as the VBP diode in vco, L = 0.5u for output resistance} 80 -170 0 0 0.2 0.2 {}
-
+C {lab_pin.sym} 20 -120 0 1 {name=l8 sig_type=std_logic lab=SP}
+C {lab_pin.sym} -20 -150 0 0 {name=l9 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 -150 0 1 {name=l10 sig_type=std_logic lab=VDD}
+T {twice MP in vco, L = 0.5u for output resistance} 70 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MIP
 l=0.13u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=1.02p ad=1.02p ps=6.68u pd=6.68u
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 20 -90 0 1 {name=l11 sig_type=std_logic lab=SP}
-C {lab_pin.sym} -20 -60 0 0 {name=l12 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 20 -60 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -30 0 1 {name=l14 sig_type=std_logic lab=OUT}
-T {minimum L switch, 2x the NMOS for equal edges} 80 -80 0 0 0.2 0.2 {}
-
+C {lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -20 -60 0 0 {name=l13 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 20 -60 0 1 {name=l14 sig_type=std_logic lab=VDD}
+T {wide switch, so the starving current and not the switch sets the edge} 70 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MIN
 l=0.13u
-w=1.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.51p ad=0.51p ps=3.68u pd=3.68u
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} -20 60 0 0 {name=l16 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 20 60 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 90 0 1 {name=l18 sig_type=std_logic lab=SN}
-T {sets the node load, about 15 fF with the next stage} 80 40 0 0 0.2 0.2 {}
-
+C {lab_pin.sym} 20 90 0 1 {name=l16 sig_type=std_logic lab=SN}
+C {lab_pin.sym} -20 60 0 0 {name=l17 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 20 60 0 1 {name=l18 sig_type=std_logic lab=VSS}
+T {half of MIP, for equal edges} 70 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MSN
 l=0.5u
 w=3u
@@ -78,7 +74,7 @@ as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 20 120 0 1 {name=l19 sig_type=std_logic lab=SN}
-C {lab_pin.sym} -20 150 0 0 {name=l20 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 150 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 180 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {same W/L as the VBN diode in vco} 80 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 180 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 150 0 0 {name=l21 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 20 150 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {twice MDN in vco} 70 130 0 0 0.2 0.2 {}

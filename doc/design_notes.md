@@ -258,6 +258,32 @@ that a cell was drawn.
   the device evaluations dominate. Fewer devices that switch every cycle (the pfd has 62) are
   the next lever.
 
+### Power run out of lock after the wake-up boost
+
+- Symptom: in the `power` run the first reference edge after PD falls kicks VCTRL to 0.74 V and
+  the vco runs at 430 MHz for about 100 ns. The loop then runs 2 to 3% slow to give the gained
+  phase back, and CLKOUT averages 246.0 MHz in the window instead of 250 MHz.
+- Cause: the boost pulls ICP to about 0.14 V and VBN overshoots to about 0.9 V, so both pump
+  currents are far too large while the first reset pulses are on.
+- Not fixed in the pump yet. The `power` bench prints the CLKOUT frequency and the drift of VCTRL
+  in its window and refuses a run more than 2% off N x 10 MHz, so the power figure reads about
+  1.6% low for now.
+
+### Power search and the time step
+
+- Symptom: the landed `power` run took 25 min in CI, most of it in nine 150 ns runs of the whole
+  macro, held in power-down, to find the lock voltage. With the step cap loosened to 0.2 or
+  1 ns the loop stopped with "timestep too small" on a quiet input node between 28 and 287 ns.
+- Cause: the search paid for every device of the macro and the gate-level divider. The
+  time-step failure was not traced. It came with large Newton steps during the wake-up, and
+  reltol = 1e-4 got through at four times the points.
+- Fix: `power` is a command bench. It finds the lock voltage on the vco alone with the trim
+  bench's staircase sweep, then runs the macro once for 1.5 us with a 50 ps cap, starting VCTRL
+  and C1 at that voltage. 13 CPU-min on the loaded machine against 44 for the landed bench.
+  `pdcurrent` steps at up to 5 ns, because the macro is static in power-down apart from the
+  REF gate, whose edges are breakpoints (0.6376 against 0.6374 uA at 100 ps, 31 against
+  374 CPU-s). `divspeed` counts 60 clocks in place of about 150.
+
 ## Benches
 
 ### Lock-voltage search stepped on stale values
