@@ -50,9 +50,12 @@ def key(code, supply, level, mode):
 # LOCK VOLTAGES
 
 def sweep_levels(supply):
-    """VCTRL steps of the frequency sweep, from SWEEP_START_V up to the supply."""
+    """VCTRL steps of the frequency sweep in time order, from the supply down to SWEEP_START_V.
+
+    The sweep runs downwards because the vco's V-to-I settles fast on a falling VCTRL and slowly
+    on a rising one at the bottom of the window."""
     count = int(math.floor((supply - SWEEP_START_V) / SWEEP_STEP_V + 1e-9)) + 1
-    return [round(SWEEP_START_V + SWEEP_STEP_V * k, 3) for k in range(count)]
+    return [round(SWEEP_START_V + SWEEP_STEP_V * k, 3) for k in reversed(range(count))]
 
 
 def step_frequencies(time, clock, supply, levels, hold=HOLD_S, settle=SETTLE_S):
@@ -79,6 +82,8 @@ def lock_voltage(levels, frequencies, target):
     levels, frequencies = np.asarray(levels, float), np.asarray(frequencies, float)
     if levels.size != frequencies.size or levels.size < 2:
         raise TrimError("the sweep needs two steps or more, each with a frequency")
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
     below = frequencies < target
     crossings = np.nonzero(below[:-1] & ~below[1:])[0]
     if crossings.size == 0:

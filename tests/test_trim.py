@@ -147,9 +147,14 @@ def test_lock_voltage_refuses_mismatched_lists():
         trim.lock_voltage([0.2, 0.3], [150e6], 200e6)
 
 
-def test_sweep_levels_reach_the_supply():
+def test_sweep_levels_run_down_from_the_supply():
     levels = trim.sweep_levels(1.2)
-    assert levels[0] == trim.SWEEP_START_V and levels[-1] == pytest.approx(1.2)
+    assert levels[0] == pytest.approx(1.2) and levels[-1] == trim.SWEEP_START_V
+    assert all(high > low for high, low in zip(levels, levels[1:]))
+
+
+def test_lock_voltage_reads_a_falling_staircase():
+    assert trim.lock_voltage([0.5, 0.4, 0.3, 0.2], [340e6, 260e6, 180e6, 100e6], 200e6) == pytest.approx(0.325)
 
 
 # CODE SEARCH
