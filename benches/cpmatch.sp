@@ -29,7 +29,9 @@ vout OUT 0 {level}
 * PD falls 2 ns into each run through a kit buffer, so the ring starts from its power-down state.
 vpdv PDS 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
 xpdbuf PDV PDS VDD 0 sg13g2_buf_1
-vc VCS 0 {vc}
+* VCTRL comes down to its value from the top of the window, the direction in which the V-to-I
+* settles fast.
+vc VCS 0 pwl(0 {vdd-0.3} 10n {vdd-0.3} 12n {vc})
 rc VCS VCTRL 1k
 xvco VDDV 0 PDV VCTRL CKV vco
 xdrv CLKOUT CKV VDD 0 sg13g2_buf_8
@@ -37,38 +39,58 @@ cout CLKOUT 0 200f
 xdivbuf CKD CKV VDD 0 sg13g2_buf_2
 cdiv CKD 0 10f
 
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 set noaskquit
 op
 let vd = v(vdd)
 let vh = vd / 2
-let hi = vd - 0.3
 set half = $&vh
-set low = 0.3
-set high = $&hi
 
-* BISECTION FOR 250 MHZ
-* Seven halvings of the window leave about 5 mV, below what the mismatch figure can tell. The
-* bounds are kept as shell variables, because each transient opens a plot of its own.
-repeat 7
-  let vx = ($low + $high) / 2
-  set vmid = $&vx
-  alterparam vc = $vmid
-  reset
-  tran 10p 80n
-  meas tran ta when v(ckv)=$half rise=3
-  meas tran tb when v(ckv)=$half rise=8
-  let fx = 5 / (tb - ta)
-  if fx < 250e6
-    set low = $vmid
-  else
-    set high = $vmid
+* SECANT SEARCH FOR 250 MHZ
+* The curve is close to straight near 250 MHz, so three secant steps from 0.45 and 0.60 V leave
+* well under 5 mV, below what the mismatch figure can tell. Every value is kept in a shell
+* variable, because each transient opens a plot of its own.
+let vtop = vd - 0.3
+set top = $&vtop
+set va = 0.45
+set vb = 0.60
+set fa = 0
+set fb = 0
+set k = 0
+repeat 5
+  set vx = $vb
+  if $k = 0
+    set vx = $va
   end
+  if $k > 1
+    let vnew = $vb - ($fb - 250e6) * ($vb - $va) / ($fb - $fa)
+    let vnew = vnew > 0.3 ? vnew : 0.3
+    let vnew = vnew < $top ? vnew : $top
+    set vx = $&vnew
+  end
+  alterparam vc = $vx
+  reset
+  tran 20p 60n
+  meas tran ta when v(ckv)=$half rise=1 td=30n
+  meas tran tb when v(ckv)=$half rise=6 td=30n
+  let fx = 5 / (tb - ta)
+  if $k = 0
+    set fa = $&fx
+  else
+    if $k > 1
+      set va = $vb
+      set fa = $fb
+    end
+    set vb = $vx
+    set fb = $&fx
+  end
+  let knext = $k + 1
+  set k = $&knext
 end
-let vctrl_v = ($low + $high) / 2
-set vlock = $&vctrl_v
+set vlock = $vb
+option reltol=1e-4
 
 * UP AND DOWN CURRENT AT THAT VOLTAGE
 alterparam level = $vlock
@@ -87,7 +109,9 @@ let iup = $up_amps
 let i_up_ua = iup * 1e6
 let i_dn_ua = idn * 1e6
 let mismatch_pct = 100 * (iup - idn) / ((iup + idn) / 2)
+let flock = $fb / 1e6
 echo "vctrl_v = $vlock"
+echo "f_lock_mhz = $&flock"
 echo "i_up_ua = $&i_up_ua"
 echo "i_dn_ua = $&i_dn_ua"
 echo "mismatch_pct = $&mismatch_pct"
