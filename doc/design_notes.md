@@ -160,6 +160,50 @@ that a cell was drawn.
   the threshold (VCTRL across a resistor) is the fix for the next step, and the loop margin row
   stays pending until the model measures it.
 
+### V-to-I that does not follow the threshold
+
+- Symptom: with VCTRL across an rppd but the five-stage ring kept, the gain at the lock voltages
+  was 405 MHz/V at ss_cold and 555 MHz/V at ff_hot, outside the 420 to 600 MHz/V band at
+  ss_cold.
+- Cause: a starved stage trips the next once its input passes that stage's switch threshold,
+  so the stage delay still scaled with the threshold. ss_cold lost twice, because rppd at its
+  high corner also lowers the current.
+- Fix: three stages with switch devices twice as wide, so the starving current sets the edge.
+  The gain is now 435 to 585 MHz/V at the lock voltages of tt, ss_cold and ff_hot.
+
+### V-to-I input pair out of headroom
+
+- Symptom: an NMOS input pair needs about 0.6 V of input level at ss_cold, and a PMOS pair tops
+  out near 0.45 V at 1.08 V, so neither covers the 0.30 to 0.78 V window.
+- Fix: an NMOS pair with both sources at VSS, its mirror load 3 um by 0.5 um (a 1 um by 2 um load
+  collapsed at VCTRL of 0.7 V and above, and X ran above VCTRL).
+
+### V-to-I peaking
+
+- Symptom: 7 to 9 dB of peaking from VCTRL to the resistor node without compensation.
+- Cause: the pair's gm grows exponentially with VCTRL, so the local loop's bandwidth spans 1.4 to
+  200 MHz over the window.
+- Fix: 0.29 pF of cap_cmim from VBP to VDD keeps the peaking at 2.2 dB or less at every corner
+  (`vco` prints `vtoi_peak_db` and `vtoi_bw_mhz`).
+
+### Slow V-to-I at the bottom of the window
+
+- Symptom: at ss_cold the pair carries tens of nA at 0.3 V, so pulling VBP down after power-down
+  took microseconds, and a VCTRL staircase swept upwards read 253 MHz at 0.30 V and 171 MHz at
+  0.40 V.
+- Fix: the `vco`, `trim` and `cpmatch` benches approach every level from above, where the V-to-I
+  settles in tens of ns. In the loop VCTRL rises from VSS through this region, and the settle
+  rows show its cost.
+
+### vco operating point
+
+- Symptom: the landed vco bench reached its operating point only through ngspice's transient
+  fallback.
+- Cause: four ring nodes floated in power-down, and Newton started from all nodes at VSS.
+- Fix: every ring node is held in power-down (N1 high, N2 and N3 low), and the bench sets
+  `.nodeset` for the power-down state. gmin stepping still runs once at the AC operating points,
+  where the ring sits at its metastable point with PD low, and completes.
+
 ### Divider never left reset in the loop
 
 - Symptom: in the first loop runs `fb` never rose, and the pump drove VCTRL to the supply.
