@@ -6,7 +6,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CELLS := bias itrim cp lpf vco_stage vco pfd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl gates layout venv test signoff clean
+.PHONY: all netlists rtl gates layout venv wake test signoff clean
 
 all: netlists rtl gates
 
@@ -63,7 +63,7 @@ $(VENV)/installed: requirements.txt
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := bias
+LAYOUTS := bias itrim cp
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -75,6 +75,11 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py $(VENV)/installed
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1
 	@test -s $@ || (tail -20 build/layout/$*.magic.log; false)
 	$(VENV_PATH) python3 layout/extblock.py $@
+
+# MAIN JOB
+# One wake-up from power-down at typical, N = 25, printing t_settle_us.
+wake: all venv
+	$(VENV_PATH) signoff sim signoff/osatune.toml pll --corner tt --at n=25
 
 # CHECKS
 test: all venv

@@ -122,7 +122,11 @@ while j < 2
   let fb = flist[3] - targets[j]
   let n = 0
   while n < 5
-    let vx = vb - fb * (vb - va) / (fb - fa)
+    * Two equal readings mean the search has settled on vb; a secant step would divide by zero.
+    let vx = vb
+    if fb <> fa
+      let vx = vb - fb * (vb - va) / (fb - fa)
+    end
     let fx = -targets[j]
     let ix = 1e9
     alterparam vc = $&vx

@@ -4,8 +4,6 @@ units microns
 snap internal
 
 set pitch 0.8
-set rails {}
-set rows_right 0
 
 # SHAPES
 proc rect {layer x1 y1 x2 y2} {
@@ -24,12 +22,24 @@ proc vline {layer x y1 y2} {
     rect $layer [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
 }
 
+# A rail spans only the terminals that it serves and its trunk.
+proc reach {net y x} {
+    global span
+    set key [list $net $y]
+    if {[info exists span($key)]} {
+        lassign $span($key) x1 x2
+        set span($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        set span($key) [list $x $x]
+    }
+}
+
 # ROW OF UNITS
 # A unit is {model w l nf drain gate source}, w per finger, and its strips alternate source, drain,
 # source. Sources and drains go up in M1 to M2 rails above the row and gates go down to rails below.
-# Every rail runs right to one M3 trunk per net, and every row gets its own tap ring.
-proc row {name floor units well} {
-    global pitch rails rows_right
+# Every rail meets one M3 trunk per net, and every row gets its own tap ring.
+proc row {name floor units well {inner {}}} {
+    global pitch
     set x [expr {$::left}]
     set strips {}
     set gates {}
@@ -39,6 +49,14 @@ proc row {name floor units well} {
         lassign $unit model w l nf drain gate source
         foreach net [list $drain $source] {if {$net ni $tops} {lappend tops $net}}
         if {$gate ni $bottoms} {lappend bottoms $gate}
+    }
+
+    # nets named in inner take the rails nearest the devices
+    foreach net [lreverse $inner] {
+        foreach side {tops bottoms} {
+            set at [lsearch -exact [set $side] $net]
+            if {$at >= 0} {set $side [linsert [lreplace [set $side] $at $at] 0 $net]}
+        }
     }
     set ybottom [expr {$floor + 1.6 + ([llength $bottoms] - 1) * $pitch + 0.7}]
 
@@ -71,33 +89,33 @@ proc row {name floor units well} {
         incr index
     }
     set right [expr {$x - 0.4}]
-    set rows_right [expr {max($rows_right, $right)}]
 
     # terminals to rails
     set k 0
     foreach net $tops {
-        set y [expr {$top + 0.7 + $k * $pitch}]
-        set upper($net) $y
-        lappend rails [list $net $y [expr {$::left - 0.15}]]
+        set upper($net) [expr {$top + 0.7 + $k * $pitch}]
         incr k
     }
     set ceiling [expr {$top + 0.7 + ($k - 1) * $pitch + 0.8}]
     set k 0
     foreach net $bottoms {
-        set y [expr {$ybottom - 0.7 - $k * $pitch}]
-        set lower($net) $y
-        lappend rails [list $net $y [expr {$::left - 0.15}]]
+        set lower($net) [expr {$ybottom - 0.7 - $k * $pitch}]
         incr k
     }
     foreach strip $strips {
         lassign $strip sx sy net
         vline metal1 $sx [expr {$sy + 0.15}] $upper($net)
         via metal1 metal2 via1 $sx $upper($net)
+        reach $net $upper($net) $sx
     }
     foreach g $gates {
         lassign $g gx gy net
         vline metal1 $gx [expr {$gy - 0.15}] $lower($net)
         via metal1 metal2 via1 $gx $lower($net)
+        reach $net $lower($net) $gx
+    }
+    foreach net {VDD VSS} {
+        if {[info exists upper($net)]} {reach $net $upper($net) [expr {$right + 0.8}]}
     }
 
     # tap ring, tied where its supply rail crosses the right side
@@ -121,17 +139,19 @@ set A {sg13_lv_nmos 5 1 2 N1B N1B VSS}
 set B {sg13_lv_nmos 5 1 2 ND N1B NR}
 set C {sg13_lv_nmos 5 1 2 X N1B VSS}
 set D {sg13_lv_nmos 5 1 2 VSS VSS VSS}
-set core [list $D $B $B $A $B $B $C $B $B $A $B $B $D]
+set core [list $D $B $B $A $B $B $D $B $B $A $B $B $D]
 
 set E {sg13_lv_nmos 5 0.5 2 N1 N1 N1B}
 set F {sg13_lv_nmos 5 0.5 2 N2S N1 ND}
 set G {sg13_lv_nmos 5 0.5 2 VSS VSS VSS}
+# The start-up detector C sits beside the injector and the X switches to keep X short, because
+# every femtofarad on X delays the start.
 set cascode [list $G $E $F $F $E $G \
     {sg13_lv_nmos 0.5 0.5 1 PDB PD VSS} \
-    {sg13_lv_nmos 2 0.5 1 N2S X N1} \
-    {sg13_lv_nmos 0.5 0.13 1 X PD VSS} \
     {sg13_lv_nmos 0.5 0.5 1 N1 PD VSS} \
-    {sg13_lv_nmos 2 0.13 1 N2 PDB N2S}]
+    {sg13_lv_nmos 2 0.13 1 N2 PDB N2S} \
+    {sg13_lv_nmos 2 0.5 1 N2S X N1} \
+    $C {sg13_lv_nmos 0.5 0.13 1 X PD VSS} $C]
 
 set P {sg13_lv_pmos 3 3 1 N2 N2 VDD}
 set Q {sg13_lv_pmos 3 3 1 N1 N2 VDD}
@@ -141,15 +161,15 @@ set mirror [list $T $S $Q $S $S $P $S $S $P $S $S $Q $S $T]
 
 set switches {
     {sg13_lv_pmos 1 0.5 1 PDB PD VDD}
-    {sg13_lv_pmos 0.3 20 1 X PD VDD}
-    {sg13_lv_pmos 0.5 0.13 1 N2 PDB VDD}}
+    {sg13_lv_pmos 0.5 0.13 1 N2 PDB VDD}
+    {sg13_lv_pmos 0.3 20 1 X PD VDD}}
 
 set y 0
-set y [row core1 $y $core psub]
-set y [row core2 $y $core psub]
-set y [row cascode $y $cascode psub]
-set y [row mirror $y $mirror nwell]
-set y [row switch $y $switches nwell]
+set y [row core1 $y $core psub N1B]
+set y [row core2 $y $core psub N1B]
+set y [row cascode $y $cascode psub X]
+set y [row switch $y $switches nwell X]
+set y [row mirror $y $mirror nwell N2]
 set height [expr {$y - 2.0}]
 
 # RESISTOR
@@ -168,16 +188,54 @@ set rx [expr {($llx + $urx) / 2.0}]
 set ends [list [list NR [expr {$ury + $rise - 0.37}]] [list VSS [expr {$lly + $rise + 0.37}]]]
 
 # TRUNKS
-set nets {VSS VDD PD PDB IREF N1 N1B N2 N2S ND NR X}
-set trunk_x [expr {$rows_right + 2.0}]
-foreach net $nets {
-    set trunk($net) $trunk_x
-    set trunk_x [expr {$trunk_x + $pitch}]
+# Each trunk stands near the middle of its own rails. Where the wanted places crowd, the trunks
+# keep one pitch apart and move as little as they can (least squares, by pooling neighbours).
+proc spread {wanted} {
+    global pitch
+    set order [lsort -real -index 1 $wanted]
+    set blocks {}
+    set i 0
+    foreach item $order {
+        lappend blocks [list [expr {[lindex $item 1] - $i * $pitch}] 1]
+        while {[llength $blocks] > 1} {
+            lassign [lindex $blocks end-1] sum1 count1
+            lassign [lindex $blocks end] sum2 count2
+            if {$sum1 / $count1 <= $sum2 / $count2} break
+            set blocks [lreplace $blocks end-1 end [list [expr {$sum1 + $sum2}] [expr {$count1 + $count2}]]]
+        }
+        incr i
+    }
+    set i 0
+    set places {}
+    foreach block $blocks {
+        lassign $block sum count
+        set base [expr {round($sum / $count / 0.05) * 0.05}]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend places [lindex $order $i 0] [expr {$base + $i * $pitch}]
+            incr i
+        }
+    }
+    return $places
 }
-foreach net $nets {set low($net) 1e9; set high($net) -1e9}
-foreach r $rails {
-    lassign $r net y x
-    rect metal2 $x [expr {$y - 0.15}] [expr {$trunk($net) + 0.15}] [expr {$y + 0.15}]
+
+set nets {VSS VDD PD PDB IREF N1 N1B N2 N2S ND NR X}
+foreach net $nets {set first($net) 1e9; set last($net) -1e9; set low($net) 1e9; set high($net) -1e9}
+foreach key [array names span] {
+    lassign $key net y
+    lassign $span($key) x1 x2
+    set first($net) [expr {min($first($net), $x1)}]
+    set last($net) [expr {max($last($net), $x2)}]
+}
+set wanted {}
+foreach net $nets {lappend wanted [list $net [expr {($first($net) + $last($net)) / 2.0}]]}
+array set trunk [spread $wanted]
+
+foreach key [array names span] {
+    lassign $key net y
+    lassign $span($key) x1 x2
+    set x1 [expr {min($x1, $trunk($net)) - 0.15}]
+    set x2 [expr {max(max($x2, $trunk($net)) + 0.15, $x1 + 0.6)}]
+    rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     via metal2 metal3 via2 $trunk($net) $y
     set low($net) [expr {min($low($net), $y)}]
     set high($net) [expr {max($high($net), $y)}]

@@ -157,16 +157,6 @@ T {NMOS gate reservoir, 11 pF, 25 times the 0.43 pF of gates on VBN} 1740 1280 0
 C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=C6 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1470 0 0 {name=l111 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 300 1530 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 1500 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 1470 0 0 {name=l121 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1800 1530 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {route to the filter} 1740 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1780 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 1750 0 0 {name=l123 sig_type=std_logic lab=ICP}
-C {lab_pin.sym} 300 1810 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 1780 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1750 0 0 {name=l125 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 600 1810 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1780 0 0 {name=M26 w=1.85u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.29e-13 ad=6.29e-13 ps=4.38e-06 pd=4.38e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 1750 0 0 {name=l127 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 880 1780 0 0 {name=l128 sig_type=std_logic lab=DNB}

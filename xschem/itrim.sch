@@ -155,14 +155,3 @@ C {lab_pin.sym} 1520 910 0 0 {name=l89 sig_type=std_logic lab=VBPI}
 C {lab_pin.sym} 1480 940 0 0 {name=l90 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1520 970 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 940 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 940 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 910 0 0 {name=l93 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 1800 970 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {route from bias} 1740 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1220 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 1190 0 0 {name=l95 sig_type=std_logic lab=ICP}
-C {lab_pin.sym} 300 1250 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {route to cp} 240 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1220 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1190 0 0 {name=l97 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 600 1250 0 0 {name=l98 sig_type=std_logic lab=VSS}
