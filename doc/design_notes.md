@@ -261,10 +261,34 @@ that a cell was drawn.
 
 ### Slower start once drawn
 
-- Symptom: bias_startup at ss_cold went from 0.44 us on the schematic to 0.64 us drawn.
-- Cause: 418 fF of wiring against the 50 fF estimate (120 fF on N1B, 75 fF on the start-up node)
-  because the rails run the full width to the trunks.
-- Fix: still inside the 1 us row. The effect on the pump's gate lines is the note above.
+- Symptom: bias_startup at ss_cold went from 0.44 us on the schematic to 0.64 us drawn, and the
+  pump's gate lines missed their wake-up row at ss_cold (see the pump notes).
+- Cause: 418 fF of wiring against the 50 fF estimate, because every rail ran from the left edge
+  to a column of trunks beyond the widest row. The start-up node X is the most sensitive, at
+  about 0.2% of gate-line error per fF, because only the 0.3 um by 20 um PMOS charges it.
+- Fix: rails span only the terminals they serve, each trunk sits near the middle of its rails,
+  the detector units moved beside the injector (a dummy takes their place in the core rows), and
+  X, N1B and N2 take the rails nearest the devices. The wiring fell to 249 fF (X from 75 to
+  7.5 fF), IREF reaches 90% 0.45 us after PD falls at ss_cold, and `cpwake` reads 4.72% there
+  with all three cells drawn.
+
+### Capacitor generator limits
+
+- Symptom: LVS of cp found 9 capacitors against 4, with unconnected plates.
+- Cause: Magic's cap_cmim generator draws at most 30 um a side, and its arrays left some units
+  unconnected and grew towards the lower left.
+- Fix: each 60 um by 60 um reservoir is a grid of single 30 um units joined by Metal5 and
+  TopMetal1 bridges, each placed after it is made. signoff compares capacitors by summed area,
+  and the perimeter term makes each split capacitor about 0.8% larger in simulation.
+
+### Wiring on the boost and the up source
+
+- Symptom: the boost node carried 69 fF and pump_pulse read 10.95% at ss_cold once cp was drawn.
+- Cause: wiring on the boost node weakens the one-shot, and charge on the up source node is lost
+  from every up pulse.
+- Fix: the small capacitors sit nearest the trunks, the switches and the boost beside the bus,
+  and the up source node takes the innermost rails. The boost node fell to 12 fF, the up source
+  node from 15 to 12.6 fF, and pump_pulse to 9.3 to 9.5% at ss_cold.
 
 ## Run cost
 
