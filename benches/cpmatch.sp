@@ -34,8 +34,9 @@ xpdbuf PDV PDS VDD 0 sg13g2_buf_1
 vc VCS 0 pwl(0 {vdd-0.3} 10n {vdd-0.3} 12n {vc})
 rc VCS VCTRL 1k
 xvco VDDV 0 PDV VCTRL CKV vco
-xdrv CLKOUT CKV VDD 0 sg13g2_buf_8
-cout CLKOUT 0 200f
+* The clock driver's first buffer and the divider's port buffer load CKV, as in the macro
+xdrv CKOUTA CKV VDD 0 sg13g2_buf_2
+cdrv CKOUTA 0 20f
 xdivbuf CKD CKV VDD 0 sg13g2_buf_2
 cdiv CKD 0 10f
 

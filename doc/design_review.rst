@@ -24,7 +24,7 @@ on the schematic; rows still open are on the pending list that CI prints.
        only (up source against the second PMOS leg, NMOS diode against the down source), sized
        60 um2 NMOS and 30 um2 PMOS.
      - ``cpmatch``, 40 samples at tt
-     - schematic: -1.3 to +2.9% at mean +/- 3 sigma; extracted: open
+     - schematic: -1.3 to +2.9% at mean +/- 3 sigma; extracted core: -1.2 to +2.8%
    * - DR-2
      - A strong-inversion reference moves as 1/R^2, so at mos_ff with res_wcs the 3-bit trim
        could not reach 20 uA within 8%.
@@ -32,14 +32,14 @@ on the schematic; rows still open are on the pending list that CI prints.
      - Weak-inversion core (IREF as kT ln(K)/(qR)); trim span of 1.44 with steps of at most
        6.5% at code 0.
      - row ``iref`` (``iref.iref_ua`` at 27 C, every corner), ``trim``
-     - met at tt, ss_cold and ff_hot; crossings not run yet
+     - met at tt, ss_cold and ff_hot, and at the rppd crossings (6.4% and 4.6%)
    * - DR-3
      - With a strong-inversion reference the pump is 1.5 times nominal at 85 C and the sampled loop
        at ff_hot, N = 20 falls to 35 to 43 deg.
      - medium
      - Weak-inversion reference, filter with C1/C2 near 18, margin taken from the sampled loop.
      - ``pll`` settle and period_pp at ff_hot, N = 20; ``model`` loop_margin
-     - open (see R3-1)
+     - ff_hot, N = 20 settles in 1.84 us with 0.49%; margin see R4-1 and R5-2
    * - DR-4
      - A closing source switch pulls channel charge from the shared mirror gate, so a 300 to 600 ps
        pulse delivers only 50 to 70% of I x t.
@@ -62,7 +62,7 @@ on the schematic; rows still open are on the pending list that CI prints.
      - medium
      - Loop runs save four vectors; faults aim at the short benches; run times are recorded.
      - timed ``signoff sim pll`` runs in the README
-     - open: 29 min at tt, N = 25 and 28 min at ss_cold, N = 30 against 15 min
+     - see R4-5
    * - DR-7
      - The power-down budget lines did not add up and left out analog leakage.
      - low
@@ -83,7 +83,7 @@ on the schematic; rows still open are on the pending list that CI prints.
        every run unless bias, itrim and cp come from Magic extractions. Both rows stay pending
        until the core is drawn.
      - ``tests/test_extracted.py``; ``pll`` at N = 24, ``cpmatch``
-     - closed; rows open until the core is drawn
+     - closed; both rows now run on the extracted core
    * - R2-2
      - The bias bench timed 90% of the run's own final current, so a core stuck at 0.5 uA, or a
        kick that crosses once and collapses, read as a fast start.
@@ -103,7 +103,7 @@ on the schematic; rows still open are on the pending list that CI prints.
        ss_cold and ff_hot). A V-to-I that puts VCTRL across a resistor removes the threshold and
        is the fix for the next step.
      - ``model`` loop_margin (not built); ``pll`` settle and period_pp at every corner
-     - open
+     - see R4-1
    * - R3-2
      - The dual flip-flop pfd built from kit flip-flops gave reset pulses of 642 to 1307 ps, because
        reset reaches Q through four or five stages whose delay spreads 2.3 times over the corners.
@@ -119,7 +119,7 @@ on the schematic; rows still open are on the pending list that CI prints.
      - None yet: a wake-up boost leg in itrim for the first few hundred ns. The loop runs carry
        the delay and show whether the 8 us still holds.
      - ``pll`` settle at every corner
-     - open
+     - see R4-3
    * - R3-4
      - The down source switch moves the source of the 60 um2 down devices by 0.55 V. Their
        channel charge kicks VCTRL by 30 mV each time, and at ff_hot, N = 20 (VCTRL 0.39 V) the
@@ -128,4 +128,117 @@ on the schematic; rows still open are on the pending list that CI prints.
      - None yet. A larger C2 trades the ripple against margin (2.0% at 6 pF, 33 deg estimated).
        The fix is in the pump: keep OUT away from the channel charge of the down devices.
      - ``pll`` period_pp at ff_hot, N = 20
-     - open
+     - see R4-2
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read as netlists and through the figures and logs of its CI run. A second
+reading then worked the revised plan against those figures and the kit's model files. The
+findings below carry the same identifiers as the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - R4-1
+     - The vco's NMOS V-to-I follows the threshold, so its gain at the lock voltages is 900 to
+       980 MHz/V and the estimated sampled margin is 42 to 46 deg.
+     - high
+     - A V-to-I that holds VCTRL across a 47 kOhm rppd through a local loop (an NMOS pair with grounded sources), and a three-stage ring whose starving current sets the edges.
+     - row ``vco_gain_min`` and ``vco_gain_max`` (``vco`` bench, every corner and crossing);
+       ``model`` loop_margin
+     - met at tt, ss_cold and ff_hot (435 to 585 MHz/V); missed at the crossings ff_hot_low and ss_res_bcs (pending)
+   * - R4-2
+     - period_pp is 4.88% at ff_hot, N = 20, because each reset pulse kicks OUT by about 60 fC
+       through the channel charge of the large down devices.
+     - high
+     - A delayed compensation charge from DNB (31 fF through 4 kOhm) cancels the drain share of
+       that channel charge. The peak falls to 13 to 21 fC and the net stays under 5 fC.
+     - row ``pump_kick`` (``cpkick``, five levels over the window, every corner); ``pll``
+       period_pp
+     - pump_kick met at every corner (1.8 to 8.1 fC drawn); period_pp 0.08 to 0.49% in five loop runs, ff_hot N = 30 open for another cause (pending)
+   * - R4-3
+     - The reservoirs on the cp mirror gates charge from the 20 uA mirror itself, so the lines
+       take 0.4 to 1.1 us after PD falls.
+     - medium
+     - A one-shot boost in the cp pulls ICP below its level for a few hundred ns, and the lines
+       settle from the fast side. A PDB switch keeps it out of power-down.
+     - row ``pump_wake`` (``cpwake``, every corner); ``pdcurrent``; ``pll`` settle
+     - met on the drawn core, 1.8 to 4.7%
+   * - R4-4
+     - The trim bench judged the error over the whole control window, and the picked codes sit at
+       the ends of the range.
+     - medium
+     - The trim bench finds the lock voltages at each supply from a sweep of the vco and judges
+       the error there; the error at the window edges is printed as ``err_window_pct``. The
+       codes at the ends of the range stay, because the measured spread needs them.
+     - row ``pump_trimmed`` (``trim``, every corner and the res crossings);
+       ``tests/test_trim.py``
+     - met: 3.9, 4.7 and 6.5% at tt, ss_cold and ff_hot (schematic pump)
+   * - R4-5
+     - CI took 57 min on eight cores, about 300 CPU minutes, with loop runs of 27 to 29 min.
+     - high
+     - The loop run was profiled and its time step settings chosen against the slow settings
+       (see the design notes). The power run finds its lock voltage on a vco of its own.
+     - CI wall and CPU time in the README
+     - open: a loop run takes 25 to 28 CPU-min on the loaded machine against 12; the CI time is in the README
+   * - R4-6
+     - The vco bench's operating point did not converge and ngspice fell back to a transient
+       start without saying so.
+     - low
+     - Every ring node is held in power-down and the vco bench sets the power-down state with .nodeset.
+     - the vco and loop logs
+     - no transient fallback; gmin stepping still runs and completes at some operating points
+   * - R5-1
+     - A gain chosen at one corner does not fit the others: ss_cold needs at least 423 MHz/V to
+       reach 330 MHz at 0.78 V, and ff_hot must stay at or below 600 MHz/V.
+     - high
+     - See R4-1. The band 420 to 600 MHz/V is a row of the ``vco`` bench at every corner.
+     - rows ``vco_gain_min``, ``vco_gain_max``, ``vco_low``, ``vco_high``
+     - met at tt, ss_cold and ff_hot (435 to 585 MHz/V); missed at the crossings ff_hot_low and ss_res_bcs (pending)
+   * - R5-2
+     - The loop gain spreads about 2:1 over the corners after trim, and a filter centred for the
+       mean with C1/C2 near 27 reads about 41 deg at the high-gain end.
+     - high
+     - R = 12 kOhm, C1 = 55 pF, C2 = 1.25 pF, from an estimate of the sampled loop with the measured gains and currents (design notes).
+     - the margin table in the design notes; ``model`` loop_margin; ``pll`` settle and
+       period_pp
+     - estimate 51.0 to 54.7 deg; loop_margin pending until the model
+   * - R5-3
+     - Run cost grows with the drawn core and with faults on loop rows.
+     - high
+     - Planted faults aim at the short benches (the divider bench, bias_startup and the drawn
+       bias's LVS). Loop runs are timed in the README.
+     - CI wall and CPU time in the README
+     - open: a loop run takes 25 to 28 CPU-min on the loaded machine against 12; the CI time is in the README
+   * - R5-4
+     - A redesign of the pump or reference can move the code that the trim bench picks, while
+       the loop runs a locked code.
+     - medium
+     - The decks read the locked code; the trim bench prints its pick at each corner.
+     - ``trim`` figure ``code`` at every corner
+     - the picks stay 4, 7 and 1 at tt, ss_cold and ff_hot
+   * - R5-5
+     - After reset the divider's count is cleared, not loaded, so the first feedback edge comes
+       31 vco clocks after PD falls for every N.
+     - low
+     - Kept. Loading 32 - N at reset would need an asynchronous load from the N pins. The 31
+       clocks (0.1 to 0.16 us at 200 to 300 MHz, more while VCTRL rises from VSS) are part of
+       the wake-up, and the settle rows measure them.
+     - ``divider`` bench; ``pll`` settle
+     - closed
+   * - R5-6
+     - On a fresh Debian machine the system python3 is externally managed, so ``pip install``
+       stopped CI.
+     - medium
+     - ``make venv`` builds a virtual environment under ``build/`` from ``requirements.txt``,
+       and every check runs with it first on PATH. ``.ci/run`` installs python3-venv.
+     - ``.ci/run`` on a clean clone with an empty HOME
+     - closed

@@ -22,53 +22,60 @@ state (VCTRL at VSS, divider reset) and settles to N x 10 MHz.
 
 ## Results
 
-All figures below are from the schematic: every analog block is a transistor-level xschem cell
-with estimated wire loads, and no block is drawn yet. Each comes from `signoff sim
-signoff/osatune.toml BENCH --corner CORNER [--at n=N]` on this tree, one run a cell; `signoff
-run` in CI repeats every one of them. Rows marked pending are listed in `signoff/pending`.
+The core (bias, itrim and cp) is drawn in Magic and every row that binds on it is judged on its
+Magic extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads. Each
+figure names the `signoff sim` run that made it and what the blocks were: "drawn core" means bias,
+itrim and cp extracted, "schematic pump" means bias extracted and itrim and cp schematic (the runs
+made before itrim and cp were drawn). `signoff run` in CI repeats every one of them on the drawn
+core. Rows marked pending are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run (schematic) |
+| Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| settle, N = 20 | 8 us | 2.74 us | 4.43 us | 2.43 us | `pll` |
-| settle, N = 30 | 8 us | 3.37 us | 6.23 us | 3.13 us | `pll` |
-| settle_extracted, N = 24 | 8 us, extracted core | pending (schematic 2.93 us) | | | `pll` |
-| period_pp, N = 20 | 2% | 0.71% | 0.43% | 4.88%, pending | `pll` |
-| period_pp, N = 30 | 2% | 0.54% | 0.33% | 0.94% | `pll` |
-| pump_trimmed | 8% | 6.66% (code 4) | 7.64% (code 7) | 7.78% (code 1) | `trim` at 27 C |
-| pump_untrimmed (reported) | | 6.66% | 16.7% | 20.9% | `trim` at 27 C |
-| pump_drift (reported) | | 35.4% | 37.2% | 31.9% | `trim`, -40 to 85 C |
-| pump_mismatch | 5% at 3 sigma, extracted core | pending | | | `cpmatch` |
-| bias_startup | 1 us | 0.29 us | 0.44 us | 0.28 us | `bias` |
-| power, N = 25 | 1.5 mW | 0.34 mW | | | `power` |
-| pd_current | 1 uA | | | 0.55 uA | `pdcurrent` |
+| settle, N = 20 | 8 us | 2.03 us | 3.03 us | 1.84 us | `pll`, schematic pump |
+| settle, N = 30 | 8 us | 2.64 us | 4.45 us | not settled, pending | `pll`, schematic pump |
+| settle_extracted, N = 24 | 8 us | @N24@ | | | `pll`, drawn core |
+| period_pp, N = 20 | 2% | 0.24% | 0.08% | 0.49% | `pll`, schematic pump |
+| period_pp, N = 30 | 2% | 0.18% | 0.13% | not settled, pending | `pll`, schematic pump |
+| pump_trimmed | 8% | 3.86% (code 4) | 4.69% (code 7) | 6.48% (code 1) | `trim` at 27 C, schematic pump |
+| pump_untrimmed (reported) | | 3.86% | 15.1% | 17.8% | `trim` at 27 C, schematic pump |
+| pump_drift (reported) | | 35.6% | 37.4% | 32.3% | `trim`, -40 to 85 C, schematic pump |
+| pump_mismatch | 5% at 3 sigma | -1.16 to +2.76% | | | `cpmatch`, 40 samples, drawn core |
+| bias_startup | 1 us | 0.29 us | 0.47 us | 0.29 us | `bias`, drawn core |
+| power, N = 25 | 1.5 mW | 0.317 mW | | | `power`, drawn core |
+| pd_current | 1 uA | | | 0.584 uA | `pdcurrent`, schematic pump |
 | loop_margin, model_settle, jitter | | pending (model not built) | | | `model` |
 | divider_failures, divider_ratios, divider_reset | 0, 29, 0 | 0, 29, 0 | | | `divider` (Icarus) |
 | flow_* | | pending (flow not built) | | | `flow` |
 
 The project's own rows:
 
-| Row | Limit | tt | ss_cold | ff_hot | Run (schematic) |
+| Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| iref (at 27 C) | 8.7 to 11.3 uA | 9.94 uA | 8.74 uA | 11.28 uA | `iref` |
-| vco_low, VCTRL = 0.30 V | 180 MHz | 102 MHz | 51 MHz | 140 MHz | `vco` |
-| vco_high, VCTRL = VDD - 0.30 V | 330 MHz | 589 MHz | 354 MHz | 767 MHz | `vco` |
-| vco_current at 300 MHz | 300 uA | 95 uA | 95 uA | 123 uA | `vco` |
-| divider_speed (gate netlist at the VCO's top speed) | 0.5% | 0.002% | 0.000% | 0.009% | `divspeed` |
-| pump_pulse (300, 450, 600 ps) | 10% | 3.7% | 9.0% | 8.1% | `cppulse` |
+| iref (at 27 C) | 8.7 to 11.3 uA | 9.94 uA | 8.74 uA | 11.29 uA | `iref`, drawn core |
+| vco_low, VCTRL = 0.30 V | 180 MHz | 142 MHz | 153 MHz | 112 MHz | `vco` |
+| vco_high, VCTRL = VDD - 0.30 V | 330 MHz | 504 MHz | 362 MHz | 524 MHz | `vco` |
+| vco_gain_min, vco_gain_max (at the lock voltages) | 420 to 600 MHz/V | 557 to 585 | 436 to 436 | 464 to 528 | `vco` |
+| vco_current at 300 MHz | 300 uA | 88 uA | 78 uA | 140 uA | `vco` |
+| divider_speed (gate netlist at the VCO's top speed) | 0.5% | 0.005% | 0.004% | 0.022% | `divspeed` |
+| pump_pulse (300, 450, 600 ps) | 10% | 6.5% | 9.5% | 8.0% | `cppulse`, drawn core |
+| pump_kick (net charge of a reset pulse) | 10 fC | 4.0 fC | 1.8 fC | 8.1 fC | `cpkick`, drawn core |
+| pump_wake (gate lines 0.5 us after PD falls) | 5% | 1.8% | 4.7% | 3.4% | `cpwake`, drawn core |
 | pfd_reset_min, pfd_reset_max | 300 to 600 ps | 418 to 419 ps | 506 ps | 375 to 380 ps | `pfd` |
-| pfd_skew | 50 ps | 4 ps | 7 ps | 3 ps | `pfd` |
-| pfd_pd_hold | 0.1 V | 0.06 mV | 0.03 mV | 0.08 mV | `pfd` |
+| layout_rules (LU.b, wide-metal spacing) | 0 | 0 in bias, itrim and cp | | | `rules`, `signoff/core.toml` |
 
-The schematic figure for settle_extracted (tt, N = 24) comes from a copy of the `pll` deck with a
-100 ps time step in place of 20 ps, because the project's `pll` post script refuses N = 24 on
-schematic cells. The up/down mismatch on the schematic, from the 40 `cpmatch` samples at tt of
-the CI run, is 0.82% mean and 0.71% sigma, so -1.3 to +2.9% at mean +/- 3 sigma; the row itself
-waits for the extracted core. The power run found VCTRL = 0.493 V for 250 MHz, and VCTRL moved 5.6 mV in
-its microsecond.
+The drawn cells pass the kit's DRC with zero errors and match their schematics in LVS
+(`signoff run signoff/core.toml`). The power run found VCTRL = 0.496 V for 250 MHz, but CLKOUT
+averaged 246.0 MHz in its window, because the pump's wake-up boost kicks VCTRL on the first
+reference edges (design notes). The pfd figures are from the first cut's runs, and the pfd has not
+changed since. The crossings of the specification's ranges are in `doc/crossings.md`.
 
 ![Wake-up at tt, N = 25 and ss_cold, N = 30 (schematic, pll bench)](doc/plots/wakeup.png)
 
-The plot is made by `doc/plots/wakeup.py` from the `pll.raw` of the two timed runs below.
+The wake-up plot is made by `doc/plots/wakeup.py` from the `pll.raw` of two runs of the first
+cut, and it has not been made again since the vco and filter changed. The drawn core is shown by
+`doc/plots/core.py`:
+
+![The drawn core: bias, itrim and cp](doc/plots/core.png)
 
 ## Ports
 
@@ -89,15 +96,20 @@ beside the range 3 to 31.
 
 | Cell | Source | Contents |
 |---|---|---|
-| `bias` | xschem | weak-inversion beta multiplier (K = 4, rppd), start-up branch, PD gating; about 10 uA into itrim |
-| `itrim` | xschem | cascoded NMOS mirror bank with 1x, 2x and 4x trim legs; sinks ICP from the cp |
-| `cp` | xschem | source-switched pump, two matched pairs, reservoir capacitors on the mirror gates, OUT held at VSS in PD |
-| `lpf` | xschem | R = 7.5 kOhm (rppd), C1 = 55 pF, C2 = 2 pF (cap_cmim) |
+| `bias` | xschem, drawn | weak-inversion beta multiplier (K = 4, rppd), start-up branch, PD gating; about 10 uA into itrim |
+| `itrim` | xschem, drawn | cascoded NMOS mirror bank with 1x, 2x and 4x trim legs; sinks ICP from the cp |
+| `cp` | xschem, drawn | source-switched pump, two matched pairs in common centroid, reservoir capacitors on the mirror gates, reset-kick compensation, gate-line wake-up boost, OUT held at VSS in PD |
+| `lpf` | xschem | R = 12 kOhm (rppd), C1 = 55 pF, C2 = 1.25 pF (cap_cmim) |
 | `vco_stage` | xschem | current-starved inverter |
-| `vco` | xschem | five stages, NMOS V-to-I with rppd degeneration and an offset branch, level restorer, PD gating |
+| `vco` | xschem | V-to-I that holds VCTRL across an rppd through a local loop, three stages, level restorer, PD gating |
 | `pfd` | xschem | two set-reset latches with one-stage reset, compensated RC reset delay, PD hold |
 | `divider` | `rtl/divider.sv` | five-bit counter loading 32 - N, terminal count registered one state early |
 | `osatune` | `spice/osatune.spice` | top level: REF gate, blocks, kit-cell clock driver and divider port buffers |
+
+The drawn cells are typed in Magic Tcl (`layout/bias.tcl`, `layout/itrim.tcl`, `layout/cp.tcl`)
+with the kit's device generators, and `make layout` writes their GDS under `build/layout/`.
+`layout/extblock.py` adds the EXTBlock layer that Magic leaves off rppd, and `layout/rules.py`
+measures LU.b and the wide-metal spacing rules on the GDS beside the kit's deck.
 
 In loop runs the divider RTL runs inside ngspice through d_cosim (Icarus). The power, power-down
 and divider-speed benches simulate its Yosys gate netlist, typed out as SPICE by
@@ -106,29 +118,34 @@ and divider-speed benches simulate its Yosys gate netlist, typed out as SPICE by
 ## Tools and commands
 
 The project needs `signoff` (the sign-off command on this machine), ngspice with the kit's OSDI
-models, xschem, Icarus Verilog, Yosys with `read_slang`, Python 3 with numpy and pytest, make and
-patch. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Rows not met yet are
-listed with their reasons in `signoff/pending`, which `signoff run` prints.
+models, xschem, Magic, KLayout, Icarus Verilog, Yosys with `read_slang`, Python 3 with venv, make
+and patch. `make` builds a virtual environment under `build/venv` with the packages of
+`requirements.txt` (numpy, pytest and klayout from PyPI), because the system python3 of a
+Debian machine is externally managed. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off. Rows not met yet are listed with their reasons in `signoff/pending`, which
+`signoff run` prints.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds netlists, the divider vvp files and the gate netlist, runs pytest and `signoff run signoff/osatune.toml` (the CI command) |
-| `signoff sim signoff/osatune.toml pll --corner tt --at n=25` | the main job: one wake-up at typical, N = 25, printing `t_settle_us` |
-| `signoff sim signoff/osatune.toml BENCH --corner CORNER` | any one bench at one corner |
+| `make wake` | the main job: builds what it needs, then one wake-up at typical, N = 25, printing `t_settle_us` |
+| `make test` | builds netlists, the divider vvp files, the gate netlist and the layouts, runs pytest, then `signoff run` on `signoff/osatune.toml`, `signoff/core.toml` and `signoff/crossings.toml` (the CI command) |
+| `signoff sim signoff/osatune.toml BENCH --corner CORNER` | any one bench at one corner (after `make all venv`, with `build/venv/bin` first on PATH) |
 
 `.ci/run` installs what these need and calls `make test`.
 
 ## Run times
 
-| Run | Wall time | Notes |
-|---|---|---|
-| `signoff sim signoff/osatune.toml pll --corner tt --at n=25` | 29 min 22 s | 2226 CLKOUT edges, t_settle_us = 2.93 |
-| `signoff sim signoff/osatune.toml pll --corner ss_cold --at n=30` | 27 min 35 s | t_settle_us = 6.23 |
-| `signoff sim signoff/osatune.toml power --corner tt` | 25 min 9 s | gate-level divider, 1.5 us; a second run with other jobs on the machine passed 30 min, so the bench allows 60 |
-| `make test` in CI (`.ci/run`, 8 cores, clean clone, empty HOME) | 57 min 38 s | whole `signoff run`, ending SIGNOFF OPEN |
+A 10 us loop run was profiled at tt, N = 25 and ss_cold, N = 30 (design notes, run cost). Its
+time goes to the device evaluations, about 1.3 ms a Newton iteration for some 190 PSP devices.
+Keeping ngspice's default trtol and capping the step at 30 ps cut it by 35 to 43% against the
+first cut's setting, with t_settle_us unchanged and period_pp within 0.05 points.
 
-CI is over its 30 min aim: seven 10 us loop runs of about 30 min each, the 40 mismatch samples
-and the gate-level power run share the 8 cores. Both loop runs are over the 15 min budget of a schematic loop run. They were taken with six
-other single-thread ngspice runs on the same 8 cores. The same deck with a 100 ps time step in
-place of 20 ps takes 20 min at either corner and settles within 5 ns of the 20 ps runs, but reads
-0.2 to 0.4 points more period variation from the coarser edges, so the bench keeps 20 ps.
+| Run | CPU time | Notes |
+|---|---|---|
+| `pll`, one 10 us run, schematic pump | 25 to 30 min | six runs at once with up to ten other runs on 8 cores |
+| `cpmatch`, 40 samples, drawn core | 41 min in all | before the vco's load in the deck was cut to the macro's |
+| `power`, drawn core | 13 min | loaded machine |
+| `make test` in CI | @CI@ | |
+
+A loop run is still about twice the 12 CPU-min budget, and CI is over its 180 CPU-min budget.
+The pfd's 62 devices, which switch every cycle, are the largest share left to cut.

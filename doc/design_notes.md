@@ -143,6 +143,21 @@ that a cell was drawn.
   0.35 us after PD falls at ss_cold instead of 0.15 us. Each diode line needs the full current at
   its own level, and no boost in the pump can hold a line before IREF arrives.
 
+### UP latch left set after a reset at ff_hot (open)
+
+- Symptom: the `pll` run at ff_hot, N = 30 locks within 3 us, then every 2 us or so UP stays high
+  for 70 ns after a reset pulse, VCTRL jumps from 0.70 to 0.95 V, and the loop slips a cycle.
+  The run ends unsettled (427.9 MHz in its last window). A run started at the lock voltage
+  repeats it at 2.2 and 4.2 us, with REF leading FB by 0.15 ns each time, and the pfd alone does
+  not show it for any skew from -600 to +600 ps.
+- Cause: the reset line is high for only about 110 ps at ff_hot (350 ps at ss_cold), and it is
+  released as soon as the first latch has reset, because the NAND of QU and QD rises then. The
+  other latch can be left half reset, and it resolves back to set. A longer reset RC does not
+  help: with 44 and 50 um of rppd in place of 34 um the UP and DN pulses grow by 90 and 165 ps
+  at ff_hot, while the reset line stays high for the same 108 ps.
+- Next: release the reset only when both latches have reset (the reset pull-down gated by QUN
+  and QDN as well as by the delayed NAND), and check the pulse rows and the loop at every corner.
+
 ## Oscillator and filter
 
 ### Kvco twice the planned value
@@ -203,6 +218,28 @@ that a cell was drawn.
 - Fix: every ring node is held in power-down (N1 high, N2 and N3 low), and the bench sets
   `.nodeset` for the power-down state. gmin stepping still runs once at the AC operating points,
   where the ring sits at its metastable point with PD low, and completes.
+
+### Filter resized for the new gain
+
+- Symptom: the filter of the first cut (7.5 kOhm, 55 pF, 2 pF) was sized for about 960 MHz/V. With
+  the reworked vco (435 to 585 MHz/V) it would cross over near 0.5 MHz at the low-gain end.
+- Fix: R = 12 kOhm, C1 = 55 pF, C2 = 1.25 pF (C1/C2 = 44), chosen on the estimate below. The model
+  will measure the margin itself, and loop_margin stays pending until it does.
+- The estimate takes the open loop L(s) = Icp Kvco Z(s) / (N s), with
+  Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))), finds the crossover fc, and
+  subtracts the phase of a half reference period of delay, 360 fc T / 2 degrees with T = 100 ns,
+  for the sampling of the charge pump. Inputs: Kvco from `vco` at both lock voltages of each
+  corner, and Icp at the corner's temperature (20 uA at tt, 15.8 uA at ss_cold from `cppulse`,
+  23.6 uA assumed at ff_hot from the reference's T/R).
+
+| Corner | Icp | Kvco | N = 20 | N = 30 |
+|---|---|---|---|---|
+| tt | 20 uA | 557 to 585 MHz/V | 51.9 deg at 1.06 MHz | 54.7 deg at 0.73 MHz |
+| ss_cold | 15.8 uA | 435 to 437 MHz/V | 54.6 deg at 0.68 MHz | 52.1 deg at 0.48 MHz |
+| ff_hot | 23.6 uA | 464 to 528 MHz/V | 51.0 deg at 1.04 MHz | 54.6 deg at 0.72 MHz |
+
+- At the crossing ff_hot_low (1.08 V) the vco gain rises to 678 MHz/V and the same estimate gives
+  46 deg at N = 20 (see the crossings).
 
 ### Divider never left reset in the loop
 
