@@ -23,19 +23,20 @@ state (VCTRL at VSS, divider reset) and settles to N x 10 MHz.
 ## Results
 
 The core (bias, itrim and cp) is drawn in Magic and every row that binds on it is judged on its
-Magic extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads. Each
-figure names the `signoff sim` run that made it and what the blocks were: "drawn core" means bias,
+Magic extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads. The loop
+rows come from the `pll` runs of one whole `signoff run` of this tree on a clean clone; every
+other figure names the `signoff sim` run that made it and what the blocks were: "drawn core" means bias,
 itrim and cp extracted, "schematic pump" means bias extracted and itrim and cp schematic (the runs
 made before itrim and cp were drawn). `signoff run` in CI repeats every one of them on the drawn
 core. Rows marked pending are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| settle, N = 20 | 8 us | 2.03 us | 3.03 us | 1.84 us | `pll`, schematic pump |
-| settle, N = 30 | 8 us | 2.64 us | 4.45 us | not settled, pending | `pll`, schematic pump |
-| settle_extracted, N = 24 | 8 us | @N24@ | | | `pll`, drawn core |
-| period_pp, N = 20 | 2% | 0.24% | 0.08% | 0.49% | `pll`, schematic pump |
-| period_pp, N = 30 | 2% | 0.18% | 0.13% | not settled, pending | `pll`, schematic pump |
+| settle, N = 20 | 8 us | 2.03 us | 2.73 us | 1.84 us | `pll`, drawn core |
+| settle, N = 30 | 8 us | 2.65 us | 4.22 us | not settled, pending | `pll`, drawn core |
+| settle_extracted, N = 24 | 8 us | 2.33 us | | | `pll`, drawn core |
+| period_pp, N = 20 | 2% | 0.27% | 0.10% | 0.42% | `pll`, drawn core |
+| period_pp, N = 30 | 2% | 0.18% | 0.24% | not settled, pending | `pll`, drawn core |
 | pump_trimmed | 8% | 3.86% (code 4) | 4.69% (code 7) | 6.48% (code 1) | `trim` at 27 C, schematic pump |
 | pump_untrimmed (reported) | | 3.86% | 15.1% | 17.8% | `trim` at 27 C, schematic pump |
 | pump_drift (reported) | | 35.6% | 37.4% | 32.3% | `trim`, -40 to 85 C, schematic pump |
