@@ -195,7 +195,7 @@ findings below carry the same identifiers as the plan's review.
      - low
      - Every ring node is held in power-down and the vco bench sets the power-down state with .nodeset.
      - the vco and loop logs
-     - no transient fallback; gmin stepping still runs and completes at some operating points
+     - no transient fallback in the vco bench; gmin stepping still runs and completes at some operating points, and the cpkick bench's operating point still falls back to a transient start (open)
    * - R5-1
      - A gain chosen at one corner does not fit the others: ss_cold needs at least 423 MHz/V to
        reach 330 MHz at 0.78 V, and ff_hot must stay at or below 600 MHz/V.

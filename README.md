@@ -146,7 +146,7 @@ first cut's setting, with t_settle_us unchanged and period_pp within 0.05 points
 | `pll`, one 10 us run, schematic pump | 25 to 30 min | six runs at once with up to ten other runs on 8 cores |
 | `cpmatch`, 40 samples, drawn core | 41 min in all | before the vco's load in the deck was cut to the macro's |
 | `power`, drawn core | 13 min | loaded machine |
-| `make test` in CI | @CI@ | |
+| `make test` on a clean clone, 8 cores | about 60 min wall | `signoff run signoff/osatune.toml` took 59 min (its spec check 3514 s), with seven loop runs of 27 to 34 CPU-min each, so about 300 CPU-min in all (estimated from the loop runs; the run folders were not kept) |
 
 A loop run is still about twice the 12 CPU-min budget, and CI is over its 180 CPU-min budget.
 The pfd's 62 devices, which switch every cycle, are the largest share left to cut.
