@@ -133,20 +133,6 @@ def fine_levels(estimate, step=FINE_STEP_V, steps=FINE_STEPS):
     return [round(estimate + step * k, 4) for k in range(-steps, steps + 1)]
 
 
-def staircase_deck(header, netlist, temp, supply, levels, name):
-    """The vco on a VCTRL staircase with the load of trim.sweep_deck."""
-    points = " ".join(f"{k * HOLD_S:.7g} {level} {(k + 1) * HOLD_S - 0.1e-9:.7g} {level}"
-                      for k, level in enumerate(levels))
-    return "\n".join([f"* vco staircase at {temp} C and {supply} V", f".include {header}", f".include {netlist}",
-                      f".temp {temp}", f"vsup vdd 0 {supply}", "vpd pd 0 0", f"vctl vctrl 0 pwl({points})",
-                      "xvco vdd 0 pd vctrl ckv vco",
-                      "xdrive ckouta ckv vdd 0 sg13g2_buf_2", "xckbuf ckd ckv vdd 0 sg13g2_buf_2",
-                      "cdrive ckouta 0 20f", "cckbuf ckd 0 10f",
-                      ".option method=gear reltol=1e-4", ".control", "set filetype=binary",
-                      f"tran 10p {len(levels) * HOLD_S:.4g} 0 50p", f"write {name}.raw v(ckv) v(vctrl)",
-                      ".endc", ".end", ""])
-
-
 def loop_deck(header, netlist, temp, supply, ratio, vlock, max_step=MAX_STEP_S):
     """The macro with the divider gates, started at the lock voltage with REF in phase with the first FB edge."""
     stop = PD_FALL_S + WINDOW_START_S + WINDOW_S
@@ -205,7 +191,7 @@ def search(folder, header, netlist, temp, supply):
     estimate = lock_voltage(coarse, step_frequencies(vectors["time"], vectors["v(ckv)"], supply, coarse), TARGET_HZ)
 
     fine = fine_levels(estimate)
-    run(folder, "vco_fine", staircase_deck(header, netlist, temp, supply, fine, "vco_fine"), temp)
+    run(folder, "vco_fine", sweep_deck(header, netlist, temp, supply, fine, "vco_fine"), temp)
     vectors = read_raw(Path(folder, "vco_fine.raw"))
     return lock_voltage(fine, step_frequencies(vectors["time"], vectors["v(ckv)"], supply, fine), TARGET_HZ)
 

@@ -195,9 +195,10 @@ def reference_lines(netlist_text):
     raise TrimError("the netlist has no bias subcircuit; list bias in the bench's cells")
 
 
-def sweep_deck(header, netlist, temp, supply):
+def sweep_deck(header, netlist, temp, supply, levels=None, name=None):
     """The vco on a VCTRL staircase, loaded as in the macro by the clock and divider buffers."""
-    levels = sweep_levels(supply)
+    levels = sweep_levels(supply) if levels is None else levels
+    name = f"sweep_{supply}" if name is None else name
     points = " ".join(f"{k * HOLD_S:.7g} {level} {(k + 1) * HOLD_S - 0.1e-9:.7g} {level}"
                       for k, level in enumerate(levels))
     return "\n".join([f"* vco sweep at {temp} C and {supply} V", f".include {header}", f".include {netlist}",
@@ -206,7 +207,7 @@ def sweep_deck(header, netlist, temp, supply):
                       "xdrive ckouta ckv vdd 0 sg13g2_buf_2", "xckbuf ckd ckv vdd 0 sg13g2_buf_2",
                       "cdrive ckouta 0 20f", "cckbuf ckd 0 10f",
                       ".option method=gear reltol=1e-4", ".control", "set filetype=binary",
-                      f"tran 10p {len(levels) * HOLD_S:.4g} 0 50p", f"write sweep_{supply}.raw v(ckv) v(vctrl)",
+                      f"tran 10p {len(levels) * HOLD_S:.4g} 0 50p", f"write {name}.raw v(ckv) v(vctrl)",
                       ".endc", ".end", ""])
 
 
