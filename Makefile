@@ -6,7 +6,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)/.xschem
 CELLS := bias itrim cp lpf vco_stage vco pfd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl gates layout venv wake test signoff clean
+.PHONY: all netlists rtl gates layout reduced venv wake test signoff clean
 
 all: netlists rtl gates
 
@@ -75,6 +75,18 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py $(VENV)/installed
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1
 	@test -s $@ || (tail -20 build/layout/$*.magic.log; false)
 	$(VENV_PATH) python3 layout/extblock.py $@
+
+# REDUCED EXTRACTION
+# The loop benches simulate Magic's extraction with its parallel fingers merged and its shorted
+# dummies dropped, which is the same circuit with about a third of the devices. core.toml keeps
+# Magic's own, so its rows cross-check the reduction.
+reduced: $(LAYOUTS:%=build/reduced/%.spice)
+
+all: reduced
+
+build/reduced/%.spice: build/layout/%.gds osatune/reduce.py $(NETLISTS) $(VENV)/installed
+	$(VENV_PATH) signoff extract signoff/core.toml $*
+	$(VENV_PATH) python3 -m osatune.reduce build/extracted/$*.spice -o $@
 
 # MAIN JOB
 # One wake-up from power-down at typical, N = 25, printing t_settle_us.

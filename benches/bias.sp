@@ -31,7 +31,8 @@ xrm RM 0 0 rppd w=1e-6 l=62.1e-6 m=1 b=0
 btk TK 0 v=temper+273.15
 
 .option method=gear reltol=1e-4
-.tran 10n 103u
+* Steps of up to 50 ns move t90 by about 0.1 ns against 10 ns, and the 100 us ramp needs the length
+.tran 50n 103u
 
 .control
 set noaskquit

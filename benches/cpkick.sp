@@ -16,9 +16,10 @@ vt2 TRIM2 0 {vdd*floor(trim/4)}
 * One edge feeds both sides, so the UP and DN pulses are equal, about 420 ps at the switch gates.
 * The output stages copy the pfd's, where the true output passes a transmission gate so that it
 * switches together with the complement. The first pulse is not measured, so the measured one
-* follows it by 0.1 us, as in lock.
-vps PS 0 pwl(0 0 0.1u 0 0.10005u {vdd} 0.10042u {vdd} 0.10047u 0
-+ 0.2u 0 0.20005u {vdd} 0.20042u {vdd} 0.20047u 0)
+* follows it by 0.1 us, as in lock. The run starts from the idle operating point, so the first
+* pulse needs no lead-in.
+vps PS 0 pwl(0 0 0.02u 0 0.02005u {vdd} 0.02042u {vdd} 0.02047u 0
++ 0.12u 0 0.12005u {vdd} 0.12042u {vdd} 0.12047u 0)
 xua UPA PS VDD 0 sg13g2_inv_1
 xub UPC UPA VDD 0 sg13g2_inv_1
 xuf UPB UPC VDD 0 sg13g2_inv_2
@@ -41,6 +42,7 @@ xcp VDD 0 PD UP UPB DN DNB ICP OUT cp
 vout OUT 0 {0.3+frac*(vdd-0.6)}
 
 .option method=gear reltol=1e-4
+.save i(vout)
 
 .control
 set noaskquit
@@ -57,11 +59,11 @@ while k < 5
   let fx = k / 4
   alterparam frac = $&fx
   reset
-  tran 5p 0.26u 0 20p
-  meas tran i_idle avg i(vout) from=0.15u to=0.195u
-  meas tran q_window integ i(vout) from=0.199u to=0.25u
-  let i_net = (i(vout) - i_idle) * (time ge 0.199u)
-  let q_run = integ(i_net) * (time le 0.25u)
+  tran 5p 0.18u 0 20p
+  meas tran i_idle avg i(vout) from=0.07u to=0.115u
+  meas tran q_window integ i(vout) from=0.119u to=0.17u
+  let i_net = (i(vout) - i_idle) * (time ge 0.119u)
+  let q_run = integ(i_net) * (time le 0.17u)
   let q_net = abs(q_window - i_idle * 0.051u) * 1e15
   let q_peak = vecmax(abs(q_run)) * 1e15
   let i_na = abs(i_idle) * 1e9

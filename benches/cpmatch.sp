@@ -50,17 +50,17 @@ let vh = vd / 2
 set half = $&vh
 
 * SECANT SEARCH FOR 250 MHZ
-* The curve is close to straight near 250 MHz, so three secant steps from 0.45 and 0.60 V leave
-* well under 5 mV, below what the mismatch figure can tell. Every value is kept in a shell
-* variable, because each transient opens a plot of its own.
+* The curve is close to straight near 250 MHz, and the typical samples lock near 0.5 V, so one
+* secant step from 0.45 and 0.55 V lands within about 1 mV, below what the mismatch figure can tell.
+* Every value is kept in a shell variable, because each transient opens a plot of its own.
 let vtop = vd - 0.3
 set top = $&vtop
 set va = 0.45
-set vb = 0.60
+set vb = 0.55
 set fa = 0
 set fb = 0
 set k = 0
-repeat 5
+repeat 3
   set vx = $vb
   if $k = 0
     set vx = $va
@@ -73,7 +73,7 @@ repeat 5
   end
   alterparam vc = $vx
   reset
-  tran 20p 60n
+  tran 50p 60n
   meas tran ta when v(ckv)=$half rise=1 td=30n
   meas tran tb when v(ckv)=$half rise=6 td=30n
   let fx = 5 / (tb - ta)

@@ -24,7 +24,10 @@ xfb3 FBO3 FB3 VDD 0 sg13g2_buf_1
 xfb30 FBO30 FB30 VDD 0 sg13g2_buf_1
 
 .option method=gear
-.tran 50p 0.36u
+.save v(ckd) v(fbo3) v(fbo30)
+* The last edge measured comes about 122 clocks in, near 229 ns at ss_cold (534 MHz). A ring
+* slower than about 440 MHz leaves it outside the run, and the ratios then fail to print.
+.tran 50p 0.28u
 
 * RATIOS
 * Clock and divider edges are taken over the same 60 clocks, so a slow drift of the oscillator after its

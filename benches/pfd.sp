@@ -1,4 +1,4 @@
-pfd bench: reset pulse width, UPB/DN skew and power-down hold
+pfd bench: reset pulse width and release, UPB/DN skew and power-down hold
 
 * SUPPLIES
 * The cell has its own supply so that its power-down current can be read apart from the buffers.
@@ -41,6 +41,11 @@ cdnb DNB 0 20f
 .meas tran t_reset_min_ps param='1e12*min(w_up_a, w_dn_a)'
 .meas tran t_reset_max_ps param='1e12*max(w_up_a, w_dn_a)'
 .meas tran skew_ps param='1e12*abs(t_upb_a - t_dn_a)'
+
+* Both latch outputs must be down when RST is released, else a half-reset latch can resolve back to set.
+.meas tran qu_release find v(xdut.QU) when v(xdut.RST)={vdd/2} fall=1 td=135n
+.meas tran qd_release find v(xdut.QD) when v(xdut.RST)={vdd/2} fall=1 td=135n
+.meas tran q_release_v param='max(qu_release, qd_release)'
 
 * CASES B AND C: ONE INPUT LEADING BY 1 NS
 .meas tran w_up_b trig v(UP) val={vdd/2} rise=1 td=155n targ v(UP) val={vdd/2} fall=1 td=155n

@@ -12,8 +12,9 @@ class CoreError(ValueError):
 
 
 def extracted_cells(netlist_text):
-    """Names of the subcircuits that the netlist gives as Magic extractions."""
-    return {match[1].lower() for match in re.finditer(r"(?m)^\* (\S+), extracted by Magic\s*\n(?:\*[^\n]*\n)*\.subckt \1\b", netlist_text, re.I)}
+    """Names of the subcircuits that the netlist gives as extractions, Magic's own or the project's reduction of it."""
+    pattern = r"(?m)^\* (\S+), extracted by (?:Magic|the project)\s*\n(?:\*[^\n]*\n)*\.subckt \1\b"
+    return {match[1].lower() for match in re.finditer(pattern, netlist_text, re.I)}
 
 
 def require(netlist_text, cells):

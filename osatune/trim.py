@@ -212,15 +212,17 @@ def sweep_deck(header, netlist, temp, supply, levels=None, name=None):
 
 
 def table_deck(header, netlist, temp, levels, reference):
+    """Every code, supply, level and side at an operating point of its own.
+
+    The sources are changed with alter, which keeps the parsed circuit, because a reset per row cost
+    more than the operating point itself."""
     lines = [f"* trim table at {temp} C", f".include {header}", f".include {netlist}", f".temp {temp}",
-             ".param supply=1.2 level=0.6 t0=0 t1=0 t2=0 upb=0 dn=0",
-             "vsup vdd 0 {supply}", "vpd pd 0 0", *reference,
+             f"vsup vdd 0 {NOMINAL_SUPPLY}", "vpd pd 0 0", *reference,
              "xtrim vdd 0 pd iref trim0 trim1 trim2 icp itrim",
-             "vt0 trim0 0 {t0*supply}", "vt1 trim1 0 {t1*supply}", "vt2 trim2 0 {t2*supply}",
+             "vt0 trim0 0 0", "vt1 trim1 0 0", "vt2 trim2 0 0",
              "xcp vdd 0 pd up upb dn dnb icp out cp",
-             "vupb upb 0 {upb*supply}", "vup up 0 {(1-upb)*supply}",
-             "vdn dn 0 {dn*supply}", "vdnb dnb 0 {(1-dn)*supply}",
-             "vout out 0 {level}", ".control"]
+             "vupb upb 0 0", f"vup up 0 {NOMINAL_SUPPLY}", "vdn dn 0 0", f"vdnb dnb 0 {NOMINAL_SUPPLY}",
+             "vout out 0 0.6", ".control"]
     for code in CODES:
         bits = [(code >> bit) & 1 for bit in range(3)]
         for supply, some in levels.items():
@@ -228,12 +230,12 @@ def table_deck(header, netlist, temp, levels, reference):
                 for mode in MODES:
                     # The up source delivers into vout, so its current reads positive, and the down one negative.
                     sign = "" if mode == "up" else "-"
-                    lines += [f"alterparam t0={bits[0]}", f"alterparam t1={bits[1]}", f"alterparam t2={bits[2]}",
-                              f"alterparam supply={supply}", f"alterparam level={level:.3f}",
-                              f"alterparam upb={0 if mode == 'up' else 1}", f"alterparam dn={0 if mode == 'up' else 1}",
-                              "reset", "op",
-                              f"let amps = {sign}i(vout)",
-                              f"echo trimrow {code} {supply} {level:.3f} {mode} $&amps"]
+                    upb, dn = (0, 0) if mode == "up" else (1, 1)
+                    values = {"vsup": supply, "vt0": bits[0] * supply, "vt1": bits[1] * supply,
+                              "vt2": bits[2] * supply, "vupb": upb * supply, "vup": (1 - upb) * supply,
+                              "vdn": dn * supply, "vdnb": (1 - dn) * supply, "vout": round(level, 3)}
+                    lines += [f"alter @{source}[dc] = {value:.6g}" for source, value in values.items()]
+                    lines += ["op", f"let amps = {sign}i(vout)", f"echo trimrow {code} {supply} {level:.3f} {mode} $&amps"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -39,3 +39,9 @@ def test_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     with pytest.raises(extracted.CoreError):
         extracted.main(["cp"])
+
+
+def test_reduced_extraction_is_found():
+    reduced = EXTRACTED.replace("extracted by Magic", "extracted by the project").replace("* cp, extracted", "* cp, extracted", 1)
+    assert extracted.extracted_cells(reduced + "* cp\n") == {"cp"}
+    assert extracted.extracted_cells("* cp, extracted by hand\n.subckt cp A\n.ends cp\n") == set()

@@ -89,9 +89,9 @@ C {lab_pin.sym} 640 -220 0 0 {name=l82 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 640 -180 0 0 {name=l83 sig_type=std_logic lab=QDN}
 C {lab_pin.sym} 760 -220 0 1 {name=l84 sig_type=std_logic lab=QD}
 T {x2 so that QD rises fast} 640 -180 0 0 0.2 0.2 {}
-T {RESET DELAY} -520 -120 0 0 0.3 0.3 {}
-T {MRP turns fully on when both latches are set, and RST rises once NX has fallen near the NMOS threshold.} -520 -100 0 0 0.2 0.2 {}
-T {That threshold is a smaller share of VDD at ff_hot, which offsets the faster gates there.} -520 -85 0 0 0.2 0.2 {}
+T {RESET} -520 -120 0 0 0.3 0.3 {}
+T {RST rises once NX has fallen near the NMOS threshold, because MRN and MRS outweigh MRP. That threshold is a smaller share of VDD at ff_hot, which offsets the faster gates there.} -520 -100 0 0 0.2 0.2 {}
+T {Once high, RST holds itself through MHP and is released only when QUN and QDN are both high, that is when both latches have reset and both set pulses are over.} -520 -85 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} -400 -40 0 0 {name=xboth VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -460 -60 0 0 {name=l90 sig_type=std_logic lab=QU}
 C {lab_pin.sym} -460 -20 0 0 {name=l91 sig_type=std_logic lab=QD}
@@ -106,17 +106,64 @@ C {lab_pin.sym} -200 70 0 1 {name=l99 sig_type=std_logic lab=NX}
 C {lab_pin.sym} -200 130 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {9.4 fF, about 15 fF on NX with the MRN gate} -150 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=MRP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 -30 0 1 {name=l103 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 180 -60 0 0 {name=l104 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 220 -90 0 1 {name=l105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -60 0 1 {name=l106 sig_type=std_logic lab=VDD}
-T {full gate drive, fast RST edge into both latches} 260 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -30 0 1 {name=l300 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 180 -60 0 0 {name=l301 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 220 -90 0 1 {name=l302 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -60 0 1 {name=l303 sig_type=std_logic lab=VDD}
+T {half of MRN, on while both latches are set} 260 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=MRN w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 30 0 1 {name=l109 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 180 60 0 0 {name=l110 sig_type=std_logic lab=NX}
-C {lab_pin.sym} 220 90 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 60 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 30 0 1 {name=l304 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 180 60 0 0 {name=l305 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 220 90 0 1 {name=l306 sig_type=std_logic lab=RM}
+C {lab_pin.sym} 220 60 0 1 {name=l307 sig_type=std_logic lab=VSS}
 T {twice MRP, holds RST low until NX nears the threshold} 260 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MRS w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 130 0 1 {name=l308 sig_type=std_logic lab=RM}
+C {lab_pin.sym} 180 160 0 0 {name=l309 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 220 190 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 160 0 1 {name=l311 sig_type=std_logic lab=VSS}
+T {wide, so that MRN sets the ratio} 260 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -60 0 0 {name=MBP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 520 -30 0 1 {name=l340 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 480 -60 0 0 {name=l341 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 520 -90 0 1 {name=l342 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 -60 0 1 {name=l343 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MBN w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 520 30 0 1 {name=l344 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 480 60 0 0 {name=l345 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 520 90 0 1 {name=l346 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 60 0 1 {name=l347 sig_type=std_logic lab=VSS}
+T {RSTB inverter, trips low so that the hold takes over early} 460 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=MHP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 -30 0 1 {name=l314 sig_type=std_logic lab=RH}
+C {lab_pin.sym} 780 -60 0 0 {name=l315 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 820 -90 0 1 {name=l316 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -60 0 1 {name=l317 sig_type=std_logic lab=VDD}
+T {1 um, as each leg below} 860 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 40 0 0 {name=MHU w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 70 0 1 {name=l318 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 780 40 0 0 {name=l319 sig_type=std_logic lab=QUN}
+C {lab_pin.sym} 820 10 0 1 {name=l320 sig_type=std_logic lab=RH}
+C {lab_pin.sym} 820 40 0 1 {name=l321 sig_type=std_logic lab=VDD}
+T {up leg, as MHD} 830 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 40 0 0 {name=MHD w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1020 70 0 1 {name=l322 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 980 40 0 0 {name=l323 sig_type=std_logic lab=QDN}
+C {lab_pin.sym} 1020 10 0 1 {name=l324 sig_type=std_logic lab=RH}
+C {lab_pin.sym} 1020 40 0 1 {name=l325 sig_type=std_logic lab=VDD}
+T {hold stack, strong enough to finish a half reset} 1060 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MCU w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 130 0 1 {name=l326 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 780 160 0 0 {name=l327 sig_type=std_logic lab=QUN}
+C {lab_pin.sym} 820 190 0 1 {name=l328 sig_type=std_logic lab=RL}
+C {lab_pin.sym} 820 160 0 1 {name=l329 sig_type=std_logic lab=VSS}
+T {as MCD} 830 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 160 0 0 {name=MCD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1020 130 0 1 {name=l330 sig_type=std_logic lab=RL}
+C {lab_pin.sym} 980 160 0 0 {name=l331 sig_type=std_logic lab=QDN}
+C {lab_pin.sym} 1020 190 0 1 {name=l332 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 160 0 1 {name=l333 sig_type=std_logic lab=VSS}
+T {release, RST has tens of ns to fall before the next edge} 1060 150 0 0 0.2 0.2 {}
 T {OUTPUTS} -520 180 0 0 0.3 0.3 {}
 T {The pass gate stands in for the second inverter, so UPB and DN switch within 10 ps of each other.} -520 200 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 260 0 0 {name=xua VDD=VDD VSS=VSS prefix=sg13g2_ }

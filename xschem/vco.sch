@@ -45,7 +45,7 @@ C {lab_pin.sym} -580 -170 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -620 -200 0 0 {name=l12 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -580 -200 0 1 {name=l13 sig_type=std_logic lab=VSS}
 T {V-TO-I} -340 -420 0 0 0.3 0.3 {}
-T {The loop holds X at VCTRL, so the branch carries VCTRL / RV and no threshold enters it} -340 -390 0 0 0.2 0.2 {}
+T {The loop holds X at VCTRL, so the branch carries VCTRL / (RV + RS) and no threshold enters it} -340 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=M1
 l=1u
 w=0.5u
@@ -123,7 +123,7 @@ C {lab_pin.sym} -280 100 0 1 {name=l33 sig_type=std_logic lab=VDD}
 T {half of MSP, so each stage gets twice the branch current} -230 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -280 200 0 0 {name=RV
 w=1e-6
-l=180e-6
+l=65e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -131,8 +131,20 @@ b=0
 m=1
 }
 C {lab_pin.sym} -280 170 0 1 {name=l34 sig_type=std_logic lab=X}
-C {lab_pin.sym} -280 230 0 1 {name=l35 sig_type=std_logic lab=VSS}
-T {sets Kvco, 180 squares} -220 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} -280 230 0 1 {name=l35 sig_type=std_logic lab=XS}
+T {sets Kvco with RS, 17 kOhm} -220 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -480 200 0 0 {name=RS
+w=1e-6
+l=1030e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -480 170 0 1 {name=l120 sig_type=std_logic lab=XS}
+C {lab_pin.sym} -480 230 0 1 {name=l121 sig_type=std_logic lab=VSS}
+T {7.2 kOhm of rsil, 3100 ppm/K against 170 for rppd. It lowers the gain when hot and raises it when cold, where the ring runs the other way.} -740 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -280 300 0 0 {name=CC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -280 270 0 1 {name=l36 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -280 330 0 1 {name=l37 sig_type=std_logic lab=VDD}

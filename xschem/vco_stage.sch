@@ -35,27 +35,27 @@ C {lab_pin.sym} 20 -150 0 1 {name=l10 sig_type=std_logic lab=VDD}
 T {twice MP in vco, L = 0.5u for output resistance} 70 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MIP
 l=0.13u
-w=6u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-as=2.04p ad=2.04p ps=12.68u pd=12.68u
+as=4.08p ad=4.08p ps=24.68u pd=24.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 20 -90 0 1 {name=l11 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 -60 0 0 {name=l13 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 -60 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {wide switch, so the starving current and not the switch sets the edge} 70 -80 0 0 0.2 0.2 {}
+T {wide switch, so the starving current sets the edge even at ss, -40 C and 1.08 V} 70 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MIN
 l=0.13u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02p ad=1.02p ps=6.68u pd=6.68u
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=OUT}

@@ -101,9 +101,9 @@ beside the range 3 to 31.
 | `itrim` | xschem, drawn | cascoded NMOS mirror bank with 1x, 2x and 4x trim legs; sinks ICP from the cp |
 | `cp` | xschem, drawn | source-switched pump, two matched pairs in common centroid, reservoir capacitors on the mirror gates, reset-kick compensation, gate-line wake-up boost, OUT held at VSS in PD |
 | `lpf` | xschem | R = 12 kOhm (rppd), C1 = 55 pF, C2 = 1.25 pF (cap_cmim) |
-| `vco_stage` | xschem | current-starved inverter |
-| `vco` | xschem | V-to-I that holds VCTRL across an rppd through a local loop, three stages, level restorer, PD gating |
-| `pfd` | xschem | two set-reset latches with one-stage reset, compensated RC reset delay, PD hold |
+| `vco_stage` | xschem | current-starved inverter with wide switches |
+| `vco` | xschem | V-to-I that holds VCTRL across rppd and rsil in series through a local loop, three stages, level restorer, PD gating |
+| `pfd` | xschem | two set-reset latches with one-stage reset, compensated RC reset delay, a reset line held until both latches have reset, PD hold |
 | `divider` | `rtl/divider.sv` | five-bit counter loading 32 - N, terminal count registered one state early |
 | `osatune` | `spice/osatune.spice` | top level: REF gate, blocks, kit-cell clock driver and divider port buffers |
 

@@ -143,20 +143,31 @@ that a cell was drawn.
   0.35 us after PD falls at ss_cold instead of 0.15 us. Each diode line needs the full current at
   its own level, and no boost in the pump can hold a line before IREF arrives.
 
-### UP latch left set after a reset at ff_hot (open)
+### UP latch left set after a reset at ff_hot
 
-- Symptom: the `pll` run at ff_hot, N = 30 locks within 3 us, then every 2 us or so UP stays high
-  for 70 ns after a reset pulse, VCTRL jumps from 0.70 to 0.95 V, and the loop slips a cycle.
-  The run ends unsettled (427.9 MHz in its last window). A run started at the lock voltage
-  repeats it at 2.2 and 4.2 us, with REF leading FB by 0.15 ns each time, and the pfd alone does
-  not show it for any skew from -600 to +600 ps.
-- Cause: the reset line is high for only about 110 ps at ff_hot (350 ps at ss_cold), and it is
-  released as soon as the first latch has reset, because the NAND of QU and QD rises then. The
-  other latch can be left half reset, and it resolves back to set. A longer reset RC does not
-  help: with 44 and 50 um of rppd in place of 34 um the UP and DN pulses grow by 90 and 165 ps
-  at ff_hot, while the reset line stays high for the same 108 ps.
-- Next: release the reset only when both latches have reset (the reset pull-down gated by QUN
-  and QDN as well as by the delayed NAND), and check the pulse rows and the loop at every corner.
+- Symptom: the `pll` run at ff_hot, N = 30 locked within 3 us, then every 2 us or so UP stayed
+  high for about 70 ns after a reset pulse, VCTRL jumped from 0.70 to 0.95 V, and the loop
+  slipped a cycle. The run ended unsettled. A run started at the lock voltage repeated it at
+  2.2 us (UP high for 73 ns), with REF leading FB by 0.15 ns.
+- Cause: RST was a ratioed node, MRP (gated by the NAND of QU and QD) against MRN (gated by the
+  delayed NAND). It rose slowly and lost its pull-up as soon as either latch began to reset,
+  because the NAND rose then. In the failing event RST peaked at 0.89 V and fell after about
+  110 ps while QU and QD both stood near 0.55 V, and QU resolved back to set. The set pulses
+  were already over. A longer reset RC (44 and 50 um of rppd in place of 34 um) lengthened UP
+  and DN by 90 and 165 ps but left RST high for the same 108 ps. The pfd alone, driven through
+  the loop's own gates and loads, never left a latch set for any skew from -300 to +300 ps, but
+  its outputs still stood at 0.34 V when RST fell at ff_hot.
+- Fix: RST holds itself. An inverter makes RSTB from RST (sized to trip low, so the hold takes
+  over early); RSTB turns on a PMOS hold in series with two PMOS in parallel gated by QUN and
+  QDN, and cuts MRN's path through a series NMOS. RST is pulled down only by two NMOS in series
+  gated by QUN and QDN, that is when both latches have reset and both set pulses are over. The
+  kit's inv_1 as the RSTB inverter did not work: RST reached only 0.95 V and RSTB stopped at
+  0.55 V.
+- Result: the reset pulse is 362 to 543 ps over the corners (375 to 506 before), and the latch
+  outputs are below 2 mV when RST falls. The new `pfd` figure q_release_v (row pfd_release, at
+  most 0.1 V) reads 0.344 V on the old pfd at ff_hot. The ff_hot, N = 30 run from the lock
+  voltage ran 5 us with no UP or DN pulse longer than 1.2 ns after 1.5 us. The pfd has 70
+  devices in place of 62, and its power-down leakage at ff_hot rose from 74 to 84 nA.
 
 ## Oscillator and filter
 
@@ -219,6 +230,52 @@ that a cell was drawn.
   `.nodeset` for the power-down state. gmin stepping still runs once at the AC operating points,
   where the ring sits at its metastable point with PD low, and completes.
 
+### Gain at the crossings
+
+- Symptom: the vco held 435 to 585 MHz/V at tt, ss_cold and ff_hot, but read 622 to 678 MHz/V at
+  the crossing ff_hot_low (ff, 85 C, 1.08 V), 589 to 608 MHz/V and 181.3 MHz at 0.30 V at
+  ss_res_bcs.
+- Cause: in a starved ring both switches must change state before the next stage flips, so each
+  edge runs from one rail to near the far threshold. The frequency for a given current falls
+  with the supply (about VDD^-1.6 at ff) and rises at ss. At ss, -40 C, 1.08 V the switches
+  barely turn on at that point, so the ring slows there. The three corners pair ss with the low
+  supply and ff with the high one, which hid both effects; the crossings add them to the rppd
+  corner.
+- Attempts:
+  1. A current-fed ring (current into the supply node of three plain inverters). Its swing is
+     set by the thresholds (0.41 to 0.46 V at ff_hot, 0.60 to 0.65 V at ss_cold), and the
+     frequency for a given current spread 1.58:1 against the 1.43:1 that the band allows.
+     Dropped before a restorer was designed.
+  2. Starved-ring variants with ideal currents (NMOS starving 1.4 and 0.7 times the PMOS,
+     switches twice as wide, PMOS switch body on its source): spreads of 1.46 to 1.53. With rppd
+     alone it cannot close, because ss_res_bcs against ff_res_wcs at 27 C already takes 1.35.
+  3. Switches twice as wide and the V-to-I resistor split between rppd and rsil.
+- Fix: the third. The ring switches are 12 um (PMOS) and 6 um (NMOS), and the V-to-I resistor is
+  65 squares of rppd (about 17 kOhm) in series with 7.2 kOhm of rsil (w = 1 um, l = 1030 um),
+  24.1 kOhm at 27 C against 47 kOhm before. The rsil's 3100 ppm/K (170 for rppd) lowers the gain
+  when hot and raises it when cold, where the ring's own spread lies. At 24.5 kOhm ss_cold read
+  419.9 MHz/V, so the value is trimmed to 24.1 kOhm.
+- Result: 424 to 586 MHz/V at all seven corners, vco_low at most 170.8 MHz (ss_res_bcs),
+  vco_high at least 357 MHz (ss_cold). The margins are thin at ss_cold (423.7 against 420) and
+  ff_hot_low (586 against 600). The wider switches raise the vco's power-down leakage at ff_hot
+  from about 32 to 43 nA. The V-to-I bandwidth at VCTRL = 0.30 V falls to 0.93 MHz at ss_cold
+  (15.8 MHz or more at the lock voltages).
+
+### Duty cycle read from the wrong fall
+
+- Symptom: the vco bench printed a duty cycle of -52% at one corner.
+- Cause: the measure took the second fall after 200 ns, which could come before the rising edge
+  it was paired with.
+- Fix: it takes the first fall after that rising edge.
+
+### Slow vco bench
+
+- Symptom: the vco bench took 6 to 9 CPU-min a corner and runs at seven corners in CI.
+- Fix: a 40 ps step cap in place of 10 ps, curve runs of 250 ns (300 ns for the 0.30 V point),
+  search and gain runs of 180 ns, and a lock-voltage search that starts from the two curve points
+  around the target and takes four steps. 106 to 132 CPU-s a corner; every figure lies within
+  0.71% of a 10 ps run of the same deck at ss_cold, and the gains within 0.24%.
+
 ### Filter resized for the new gain
 
 - Symptom: the filter of the first cut (7.5 kOhm, 55 pF, 2 pF) was sized for about 960 MHz/V. With
@@ -234,12 +291,15 @@ that a cell was drawn.
 
 | Corner | Icp | Kvco | N = 20 | N = 30 |
 |---|---|---|---|---|
-| tt | 20 uA | 557 to 585 MHz/V | 51.9 deg at 1.06 MHz | 54.7 deg at 0.73 MHz |
-| ss_cold | 15.8 uA | 435 to 437 MHz/V | 54.6 deg at 0.68 MHz | 52.1 deg at 0.48 MHz |
-| ff_hot | 23.6 uA | 464 to 528 MHz/V | 51.0 deg at 1.04 MHz | 54.6 deg at 0.72 MHz |
+| tt | 20 uA | 511 to 516 MHz/V | 53.3 deg at 0.99 MHz | 54.6 deg at 0.67 MHz |
+| ss_cold | 15.8 uA | 424 to 425 MHz/V | 54.6 deg at 0.66 MHz | 51.9 deg at 0.47 MHz |
+| ff_hot | 23.6 uA | 439 to 488 MHz/V | 52.1 deg at 1.10 MHz | 54.7 deg at 0.68 MHz |
+| ff_hot_low | 23.6 uA | 563 to 586 MHz/V | 49.2 deg at 1.30 MHz | 54.1 deg at 0.89 MHz |
+| ss_res_bcs | 20 uA | 513 to 541 MHz/V | 52.8 deg at 1.03 MHz | 54.6 deg at 0.68 MHz |
 
-- At the crossing ff_hot_low (1.08 V) the vco gain rises to 678 MHz/V and the same estimate gives
-  46 deg at N = 20 (see the crossings).
+- The gains are those of the vco with the rppd and rsil V-to-I (see the oscillator notes); the
+  first rework's gains (435 to 585 MHz/V) gave 51.0 to 54.7 deg at the three corners and 46 deg
+  at ff_hot_low.
 
 ### Divider never left reset in the loop
 
@@ -362,6 +422,70 @@ that a cell was drawn.
   That is 35 to 43% less CPU than the landed setting, but still about twice the 12 CPU-min budget, because
   the device evaluations dominate. Fewer devices that switch every cycle (the pfd has 62) are
   the next lever.
+
+### Drawn core with three times its devices
+
+- Symptom: with bias, itrim and cp drawn, a loop run cost about as much as the first cut's
+  schematic loop, although the step settings had cut that by 35 to 43%.
+- Cause: Magic extracts every unit finger and every end dummy as a device of its own. The three
+  cells came to 193 PSP devices (bias 90, itrim 74, cp 29) against 70 in their schematics, out of
+  310 in the whole macro, and each one is evaluated at every Newton iteration. Many dummies have
+  all four terminals on one net.
+- Fix: `make reduced` takes Magic's extraction (`signoff extract` on `signoff/core.toml`) and
+  `osatune/reduce.py` merges fingers with the same model, size, gate, bulk and drain-source pair
+  into one instance of m fingers, junction areas and perimeters averaged drain for drain, and
+  drops the devices whose four terminals are one net. Every wiring capacitance stays. The kit's
+  mismatch scales with m x w x l, so a merged group draws the same spread as its fingers. The
+  three cells come to 59 devices (bias 16, itrim 23, cp 20). osatune.toml and crossings.toml
+  name the result as each cell's `extracted` netlist, which signoff matches against the
+  schematic; core.toml keeps Magic's own, so its rows check the reduction.
+- A 2 us loop run at tt, N = 25 from the lock voltage took 194 CPU-s against 341 with Magic's
+  netlist (same 70,600 accepted points and 247,000 iterations, matrix load time 179 against
+  323 s); VCTRL agreed within 3 uV and the CLKOUT edges within 25 ps after 2 us. iref and
+  cpwake at ss_cold read the same to four digits on both netlists.
+- With the reduced netlist, gear and trapezoidal integration were compared again on a 4 us run
+  at tt, N = 25 started at the lock voltage, period_pp read over its last microsecond (the
+  reference edges alone move the period by about 4 ps there):
+
+| Setting | Accepted points | CPU time | period_pp_pct | period rms |
+|---|---|---|---|---|
+| gear, 20 ps cap, trtol 1 | 232,000 | 651 s | 0.181 | 0.024% |
+| gear, 30 ps cap, trtol 7 (kept) | 141,000 | 388 s | 0.223 | 0.028% |
+| gear, 50 ps cap, trtol 7 | 95,000 | 305 s | 0.400 | 0.079% |
+| trap, 30 ps cap, trtol 7 | 135,000 | 352 s | 0.163 | 0.029% |
+| trap, 40 ps cap, trtol 7 | 103,000 | 280 s | 0.502 | 0.106% |
+| trap, 50 ps cap, trtol 7 | 84,000 | 240 s | 0.233 | 0.040% |
+| trap, 70 ps cap, trtol 7 | 63,000 | 208 s | 0.832 | 0.182% |
+| trap, 100 ps cap, trtol 7 | 46,000 | 175 s | 1.157 | 0.192% |
+
+  The trapezoidal rule is not monotonic in its step (40 ps reads worse than 50 ps), so no cap
+  of it can be trusted at the other corners without a run of its own. We kept gear with the
+  30 ps cap.
+- The planted start-up fault became a slip in schematic and layout alike: with the reduction
+  built through `signoff extract`, a layout that does not match its schematic stops the build
+  before any bench runs.
+
+### Block benches over budget
+
+- Symptom: the benches other than the loop, vco and pfd took about 74 CPU-min over the three
+  configurations.
+- Cause: 20 ps step caps over long quiet holds that gave only DC currents (`cppulse`), a
+  `divspeed` run more than twice as long as its last edge, a five-run secant search with 20 ps
+  steps for every mismatch sample (`cpmatch`), a reset before every operating point of the trim
+  table, and a 10 ns cap over 103 us in `bias`.
+- Fix: `cppulse` measures its DC currents in two short runs a side with a 1 ns cap and keeps the
+  20 ps cap only around the pulses; `divspeed` ends after its last measured edge; `cpkick` puts
+  its pulses earlier; `cpmatch` starts its secant search from 0.45 and 0.55 V with three runs
+  and a 50 ps step (the lock voltage lands within about 1 mV); the trim table changes its
+  sources with `alter`; `bias` steps at up to 50 ns. About 43 CPU-min, with every figure within
+  2% or a tenth of its margin of the old decks on the same netlists.
+- What did not work: an operating point in place of the `cppulse` holds read the down current
+  0.17% high at ff_hot, because the down side is still settling 0.3 to 0.5 us after it turns on,
+  which moved q_err_pct by 0.19 points. A trim count window of 50 or 60 ns in place of 80 ns
+  moved the 200 MHz lock voltage by 3 to 4 mV at ss_res_bcs and err_pct from 7.84 to 7.95%.
+- Note that the pulse charge depends on the step inside the pulse: the same 300 ps pulse
+  integrates to 5.73 fC with a 20 ps cap, 5.79 fC with 100 ps and 5.68 fC with dense breakpoints
+  and no cap, so q_err_pct carries about one point of numerical spread.
 
 ### Power run out of lock after the wake-up boost
 
