@@ -50,13 +50,14 @@ let vh = vd / 2
 set half = $&vh
 
 * SECANT SEARCH FOR 250 MHZ
-* The curve is close to straight near 250 MHz, and the typical samples lock near 0.5 V, so one
-* secant step from 0.45 and 0.55 V lands within about 1 mV, below what the mismatch figure can tell.
+* The curve is close to straight near 250 MHz, and the typical samples lock near 0.52 V, so one
+* secant step from 0.48 and 0.56 V lands within about 1 mV, below what the mismatch figure can tell.
+* At 0.48 V (about 225 MHz) the sixth edge comes near 57 ns, so each run lasts 80 ns.
 * Every value is kept in a shell variable, because each transient opens a plot of its own.
 let vtop = vd - 0.3
 set top = $&vtop
-set va = 0.45
-set vb = 0.55
+set va = 0.48
+set vb = 0.56
 set fa = 0
 set fb = 0
 set k = 0
@@ -73,7 +74,7 @@ repeat 3
   end
   alterparam vc = $vx
   reset
-  tran 50p 60n
+  tran 50p 80n
   meas tran ta when v(ckv)=$half rise=1 td=30n
   meas tran tb when v(ckv)=$half rise=6 td=30n
   let fx = 5 / (tb - ta)

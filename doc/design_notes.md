@@ -487,6 +487,22 @@ that a cell was drawn.
   integrates to 5.73 fC with a 20 ps cap, 5.79 fC with 100 ps and 5.68 fC with dense breakpoints
   and no cap, so q_err_pct carries about one point of numerical spread.
 
+### Pulse charge read through the step size
+
+- Symptom: with the reduced extraction, pump_pulse read 10.48% at ss_cold against 9.54% on
+  Magic's own netlist, and 4.83% against 6.52% at tt, although every DC current agreed to four
+  digits.
+- Cause: the bench integrated the sampled current into OUT after the run. With a 20 ps cap the
+  few points inside a 300 ps pulse and the switching spikes left the charge uncertain by more
+  than a point, and any change of the netlist moved the time points. At ss_cold the same deck
+  read 8.0 to 10.6% for caps of 4 to 20 ps. With a 4 ps cap Magic's netlist and the reduced one
+  agreed within 0.13 points (9.26 and 9.39%), so the reduction was not the cause.
+- Fix: the current into OUT is copied onto a 1 nF capacitor, so the simulator integrates it by
+  its own rule together with the pump's device charges, and the pulse run has a 10 ps cap. At
+  ss_cold this reads 8.3% (10 ps) and 9.1% (4 ps). At the crossing ss_cold_high it reads 10.49%
+  at 10 ps and 10.53% at 4 ps, against 5.6% from the old measure, so the pump misses its own
+  row there (pending).
+
 ### Power run out of lock after the wake-up boost
 
 - Symptom: in the `power` run the first reference edge after PD falls kicks VCTRL to 0.74 V and
