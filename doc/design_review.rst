@@ -151,10 +151,10 @@ findings below carry the same identifiers as the plan's review.
      - The vco's NMOS V-to-I follows the threshold, so its gain at the lock voltages is 900 to
        980 MHz/V and the estimated sampled margin is 42 to 46 deg.
      - high
-     - A V-to-I that holds VCTRL across a 47 kOhm rppd through a local loop (an NMOS pair with grounded sources), and a three-stage ring whose starving current sets the edges.
+     - A V-to-I that holds VCTRL across 24.1 kOhm of rppd and rsil in series through a local loop (an NMOS pair with grounded sources), and a three-stage ring whose starving current sets the edges. The rsil's temperature coefficient offsets the ring's own spread between hot and cold.
      - row ``vco_gain_min`` and ``vco_gain_max`` (``vco`` bench, every corner and crossing);
        ``model`` loop_margin
-     - met at tt, ss_cold and ff_hot (435 to 585 MHz/V); missed at the crossings ff_hot_low and ss_res_bcs (pending)
+     - met at tt, ss_cold, ff_hot and the four crossings (424 to 586 MHz/V)
    * - R4-2
      - period_pp is 4.88% at ff_hot, N = 20, because each reset pulse kicks OUT by about 60 fC
        through the channel charge of the large down devices.
@@ -163,7 +163,7 @@ findings below carry the same identifiers as the plan's review.
        that channel charge. The peak falls to 13 to 21 fC and the net stays under 5 fC.
      - row ``pump_kick`` (``cpkick``, five levels over the window, every corner); ``pll``
        period_pp
-     - pump_kick met at every corner (1.8 to 8.1 fC drawn); period_pp 0.08 to 0.49% in five loop runs, ff_hot N = 30 open for another cause (pending)
+     - pump_kick met at every corner (1.8 to 7.9 fC drawn); period_pp 0.03 to 0.33% in all six loop runs
    * - R4-3
      - The reservoirs on the cp mirror gates charge from the 20 uA mirror itself, so the lines
        take 0.4 to 1.1 us after PD falls.
@@ -186,9 +186,11 @@ findings below carry the same identifiers as the plan's review.
      - CI took 57 min on eight cores, about 300 CPU minutes, with loop runs of 27 to 29 min.
      - high
      - The loop run was profiled and its time step settings chosen against the slow settings
-       (see the design notes). The power run finds its lock voltage on a vco of its own.
+       (see the design notes). The loop benches simulate the drawn core from its extraction with
+       parallel fingers merged and shorted dummies dropped (59 devices in place of 193). The block
+       benches were shortened. The power run finds its lock voltage on a vco of its own.
      - CI wall and CPU time in the README
-     - open: a loop run takes 25 to 28 CPU-min on the loaded machine against 12; the CI time is in the README
+     - open: CI took 30.4 min on 8 cores and 203 CPU-min (a loaded machine), against 45 min and 180 CPU-min; a loop run takes about 20 CPU-min
    * - R4-6
      - The vco bench's operating point did not converge and ngspice fell back to a transient
        start without saying so.
@@ -202,7 +204,7 @@ findings below carry the same identifiers as the plan's review.
      - high
      - See R4-1. The band 420 to 600 MHz/V is a row of the ``vco`` bench at every corner.
      - rows ``vco_gain_min``, ``vco_gain_max``, ``vco_low``, ``vco_high``
-     - met at tt, ss_cold and ff_hot (435 to 585 MHz/V); missed at the crossings ff_hot_low and ss_res_bcs (pending)
+     - met at tt, ss_cold, ff_hot and the four crossings (424 to 586 MHz/V); thin at ss_cold (423.7) and ff_hot_low (586)
    * - R5-2
      - The loop gain spreads about 2:1 over the corners after trim, and a filter centred for the
        mean with C1/C2 near 27 reads about 41 deg at the high-gain end.
@@ -210,14 +212,14 @@ findings below carry the same identifiers as the plan's review.
      - R = 12 kOhm, C1 = 55 pF, C2 = 1.25 pF, from an estimate of the sampled loop with the measured gains and currents (design notes).
      - the margin table in the design notes; ``model`` loop_margin; ``pll`` settle and
        period_pp
-     - estimate 51.0 to 54.7 deg; loop_margin pending until the model
+     - estimate 51.9 to 54.7 deg at the three corners, 49.2 deg at ff_hot_low; loop_margin pending until the model
    * - R5-3
      - Run cost grows with the drawn core and with faults on loop rows.
      - high
      - Planted faults aim at the short benches (the divider bench, bias_startup and the drawn
        bias's LVS). Loop runs are timed in the README.
      - CI wall and CPU time in the README
-     - open: a loop run takes 25 to 28 CPU-min on the loaded machine against 12; the CI time is in the README
+     - open: see R4-5
    * - R5-4
      - A redesign of the pump or reference can move the code that the trim bench picks, while
        the loop runs a locked code.

@@ -22,28 +22,28 @@ state (VCTRL at VSS, divider reset) and settles to N x 10 MHz.
 
 ## Results
 
-The core (bias, itrim and cp) is drawn in Magic and every row that binds on it is judged on its
-Magic extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads. The loop
-rows come from the `pll` runs of one whole `signoff run` of this tree on a clean clone; every
-other figure names the `signoff sim` run that made it and what the blocks were: "drawn core" means bias,
-itrim and cp extracted, "schematic pump" means bias extracted and itrim and cp schematic (the runs
-made before itrim and cp were drawn). `signoff run` in CI repeats every one of them on the drawn
-core. Rows marked pending are listed in `signoff/pending`.
+The core (bias, itrim and cp) is drawn in Magic. The loop and pump benches simulate Magic's
+extraction of it with parallel fingers merged and shorted dummies dropped (`make reduced`, the same
+circuit with 59 devices in place of 193); `signoff/core.toml` judges the drawn cells on Magic's own
+extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads. Every figure
+below comes from one whole `signoff run signoff/osatune.toml` of this tree on a clean clone with an
+empty HOME ("drawn core" means bias, itrim and cp extracted). Rows marked pending are listed in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| settle, N = 20 | 8 us | 2.03 us | 2.73 us | 1.84 us | `pll`, drawn core |
-| settle, N = 30 | 8 us | 2.65 us | 4.22 us | not settled, pending | `pll`, drawn core |
-| settle_extracted, N = 24 | 8 us | 2.33 us | | | `pll`, drawn core |
-| period_pp, N = 20 | 2% | 0.27% | 0.10% | 0.42% | `pll`, drawn core |
-| period_pp, N = 30 | 2% | 0.18% | 0.24% | not settled, pending | `pll`, drawn core |
-| pump_trimmed | 8% | 3.86% (code 4) | 4.69% (code 7) | 6.48% (code 1) | `trim` at 27 C, schematic pump |
-| pump_untrimmed (reported) | | 3.86% | 15.1% | 17.8% | `trim` at 27 C, schematic pump |
-| pump_drift (reported) | | 35.6% | 37.4% | 32.3% | `trim`, -40 to 85 C, schematic pump |
-| pump_mismatch | 5% at 3 sigma | -1.16 to +2.76% | | | `cpmatch`, 40 samples, drawn core |
+| settle, N = 20 | 8 us | 2.03 us | 2.92 us | 1.84 us | `pll`, drawn core |
+| settle, N = 30 | 8 us | 2.73 us | 4.33 us | 2.54 us | `pll`, drawn core |
+| settle_extracted, N = 24 | 8 us | 2.42 us | | | `pll`, drawn core |
+| period_pp, N = 20 | 2% | 0.12% | 0.03% | 0.23% | `pll`, drawn core |
+| period_pp, N = 30 | 2% | 0.13% | 0.17% | 0.33% | `pll`, drawn core |
+| pump_trimmed | 8% | 4.03% (code 4) | 5.21% (code 7) | 6.27% (code 1) | `trim` at 27 C, drawn core |
+| pump_untrimmed (reported) | | 4.03% | 14.7% | 17.9% | `trim` at 27 C, drawn core |
+| pump_drift (reported) | | 35.6% | 37.3% | 32.3% | `trim`, -40 to 85 C, drawn core |
+| pump_mismatch | 5% at 3 sigma | -2.05 to +2.91% | | | `cpmatch`, 40 samples, drawn core |
 | bias_startup | 1 us | 0.29 us | 0.47 us | 0.29 us | `bias`, drawn core |
-| power, N = 25 | 1.5 mW | 0.317 mW | | | `power`, drawn core |
-| pd_current | 1 uA | | | 0.584 uA | `pdcurrent`, schematic pump |
+| power, N = 25 | 1.5 mW | 0.378 mW | | | `power`, drawn core |
+| pd_current | 1 uA | | | 0.597 uA | `pdcurrent`, drawn core |
 | loop_margin, model_settle, jitter | | pending (model not built) | | | `model` |
 | divider_failures, divider_ratios, divider_reset | 0, 29, 0 | 0, 29, 0 | | | `divider` (Icarus) |
 | flow_* | | pending (flow not built) | | | `flow` |
@@ -52,23 +52,24 @@ The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| iref (at 27 C) | 8.7 to 11.3 uA | 9.94 uA | 8.74 uA | 11.29 uA | `iref`, drawn core |
-| vco_low, VCTRL = 0.30 V | 180 MHz | 142 MHz | 153 MHz | 112 MHz | `vco` |
-| vco_high, VCTRL = VDD - 0.30 V | 330 MHz | 504 MHz | 362 MHz | 524 MHz | `vco` |
-| vco_gain_min, vco_gain_max (at the lock voltages) | 420 to 600 MHz/V | 557 to 585 | 436 to 436 | 464 to 528 | `vco` |
-| vco_current at 300 MHz | 300 uA | 88 uA | 78 uA | 140 uA | `vco` |
-| divider_speed (gate netlist at the VCO's top speed) | 0.5% | 0.005% | 0.004% | 0.022% | `divspeed` |
-| pump_pulse (300, 450, 600 ps) | 10% | 6.5% | 9.5% | 8.0% | `cppulse`, drawn core |
-| pump_kick (net charge of a reset pulse) | 10 fC | 4.0 fC | 1.8 fC | 8.1 fC | `cpkick`, drawn core |
+| iref (at 27 C) | 8.7 to 11.3 uA | 9.94 uA | 8.74 uA | 11.28 uA | `iref`, drawn core |
+| vco_low, VCTRL = 0.30 V | 180 MHz | 136 MHz | 156 MHz | 106 MHz | `vco` |
+| vco_high, VCTRL = VDD - 0.30 V | 330 MHz | 456 MHz | 357 MHz | 471 MHz | `vco` |
+| vco_gain_min, vco_gain_max (at the lock voltages) | 420 to 600 MHz/V | 511 to 516 | 424 to 425 | 439 to 488 | `vco` |
+| vco_current at 300 MHz | 300 uA | 148 uA | 128 uA | 218 uA | `vco` |
+| divider_speed (gate netlist at the VCO's top speed) | 0.5% | | | 0.014% (worst) | `divspeed` |
+| pump_pulse (300, 450, 600 ps) | 10% | 6.4% | 8.3% | 5.5% | `cppulse`, drawn core |
+| pump_kick (net charge of a reset pulse) | 10 fC | 3.8 fC | 1.8 fC | 7.9 fC | `cpkick`, drawn core |
 | pump_wake (gate lines 0.5 us after PD falls) | 5% | 1.8% | 4.7% | 3.4% | `cpwake`, drawn core |
-| pfd_reset_min, pfd_reset_max | 300 to 600 ps | 418 to 419 ps | 506 ps | 375 to 380 ps | `pfd` |
+| pfd_reset_min, pfd_reset_max | 300 to 600 ps | 430 to 431 ps | 542 to 543 ps | 362 to 364 ps | `pfd` |
+| pfd_release (latch outputs when RST falls) | 0.1 V | 0.7 mV or less | 1.7 mV or less | 0.9 mV | `pfd` |
 | layout_rules (LU.b, wide-metal spacing) | 0 | 0 in bias, itrim and cp | | | `rules`, `signoff/core.toml` |
 
 The drawn cells pass the kit's DRC with zero errors and match their schematics in LVS
-(`signoff run signoff/core.toml`). The power run found VCTRL = 0.496 V for 250 MHz, but CLKOUT
-averaged 246.0 MHz in its window, because the pump's wake-up boost kicks VCTRL on the first
-reference edges (design notes). The pfd figures are from the first cut's runs, and the pfd has not
-changed since. The crossings of the specification's ranges are in `doc/crossings.md`.
+(`signoff run signoff/core.toml`). The power run found VCTRL = 0.524 V for 250 MHz, and CLKOUT
+averaged 248.2 MHz in its window, because the pump's wake-up boost kicks VCTRL on the first
+reference edges (design notes). The trim bench still picks codes 4, 7 and 1. The crossings of the
+specification's ranges are in `doc/crossings.md`.
 
 ![Wake-up at tt, N = 25 and ss_cold, N = 30 (schematic, pll bench)](doc/plots/wakeup.png)
 
@@ -136,17 +137,23 @@ signed off. Rows not met yet are listed with their reasons in `signoff/pending`,
 
 ## Run times
 
-A 10 us loop run was profiled at tt, N = 25 and ss_cold, N = 30 (design notes, run cost). Its
-time goes to the device evaluations, about 1.3 ms a Newton iteration for some 190 PSP devices.
-Keeping ngspice's default trtol and capping the step at 30 ps cut it by 35 to 43% against the
-first cut's setting, with t_settle_us unchanged and period_pp within 0.05 points.
+A 10 us loop run was profiled at tt, N = 25 (design notes, run cost). Its time goes to the device
+evaluations, about 1.3 ms a Newton iteration for some 190 PSP devices, at about 35,000 time
+points a microsecond. Keeping ngspice's default trtol and capping the step at 30 ps cut it by
+35 to 43% against the first cut's setting. Simulating the drawn core from its reduced extraction
+(59 devices in place of Magic's 193) cut a further 43%, with the same time points.
 
-| Run | CPU time | Notes |
+| Run | Time | Notes |
 |---|---|---|
-| `pll`, one 10 us run, schematic pump | 25 to 30 min | six runs at once with up to ten other runs on 8 cores |
-| `cpmatch`, 40 samples, drawn core | 41 min in all | before the vco's load in the deck was cut to the macro's |
-| `power`, drawn core | 13 min | loaded machine |
-| `make test` on a clean clone, 8 cores | about 60 min wall | `signoff run signoff/osatune.toml` took 59 min (its spec check 3514 s), with seven loop runs of 27 to 34 CPU-min each, so about 300 CPU-min in all (estimated from the loop runs; the run folders were not kept) |
+| `make test` on a clean clone, 8 cores, empty HOME | 30.4 min wall, 203 CPU-min (user time of the whole `.ci/run`) | other simulations ran on the same machine at the time |
+| `signoff run signoff/osatune.toml` | about 23 min wall | seven loop runs at once took about 20 CPU-min each |
+| `signoff run signoff/core.toml` | about 4 min wall | DRC, LVS, extraction and the rows on Magic's own extraction |
+| `signoff run signoff/crossings.toml` | about 4 min wall | |
+| `pll`, one 10 us run, drawn core | about 20 CPU-min | seven at once on the loaded machine; 16 CPU-min estimated from a 4 us run with fewer runs beside it |
+| `vco`, one corner | 106 to 132 CPU-s | |
+| `cpmatch`, 40 samples | about 7 CPU-min | |
+| `power` | about 7 CPU-min | |
 
-A loop run is still about twice the 12 CPU-min budget, and CI is over its 180 CPU-min budget.
-The pfd's 62 devices, which switch every cycle, are the largest share left to cut.
+CI is still over its 180 CPU-min budget. A loop run with the extracted core takes about its
+budget of 20 CPU-min on the loaded machine. The pfd's 70 devices, which switch every cycle, are
+now the largest share of a loop run's 184.

@@ -311,7 +311,7 @@ that a cell was drawn.
 - Fix: the Icarus wrapper passes PD on through a 1 ps delay, which turns the level at time 0 into
   an edge that the counter sees. The gate netlist resets on the level and needs no such delay.
 
-### Period variation at ff_hot, N = 20 (open)
+### Period variation at ff_hot, N = 20
 
 - Symptom: period_pp is 4.9% at ff_hot, N = 20, against 2%. Every other loop run reads 0.3 to 1.0%.
   The loop locks there with VCTRL at 0.39 V, near the bottom of the control window.
@@ -324,9 +324,8 @@ that a cell was drawn.
 - Attempt 1 (scratch copies of the loop run, 4 us from the lock voltage): C2 of 4 pF and 6 pF in
   place of 2 pF gave 2.8% and 2.0%, against 5.0% for the same run with 2 pF. The estimated
   sampled margin then falls to 37 and 33 deg at ff_hot, N = 20, so C2 was left at 2 pF.
-- Next: keep OUT away from the channel charge of the large down devices (a drain-side switch, or
-  steering the current to a node held at VCTRL while the switch is open), and a V-to-I with a
-  lower gain (see the Kvco note).
+- Fix: the delayed compensation charge from DNB (see "The reset kick is a peak, not a net
+  charge") and the lower vco gain. period_pp now reads 0.03 to 0.33% in every loop run.
 
 ### Gate-level divider runs are slow
 
