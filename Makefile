@@ -102,3 +102,17 @@ test: all venv
 
 clean:
 	rm -rf build
+
+# FLOW
+# The sweep runs the whole flow once for each period, so it stays out of CI
+FLOW_SOURCES := rtl/divider.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+
+.PHONY: flow flow-sweep
+
+flow: build/flow/main/figures.txt
+
+build/flow/main/figures.txt: $(FLOW_SOURCES)
+	python3 flow/run.py
+
+flow-sweep: $(FLOW_SOURCES)
+	python3 flow/run.py --sweep
