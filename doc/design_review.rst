@@ -102,7 +102,7 @@ on the schematic; rows still open are on the pending list that CI prints.
      - Filter resized to R = 7.5 kOhm, C1 = 55 pF, C2 = 2 pF (estimate 42 to 46 deg, still short at
        ss_cold and ff_hot). A V-to-I that puts VCTRL across a resistor removes the threshold and
        is the fix for the next step.
-     - ``model`` loop_margin (not built); ``pll`` settle and period_pp at every corner
+     - ``model`` loop_margin; ``pll`` settle and period_pp at every corner
      - see R4-1
    * - R3-2
      - The dual flip-flop pfd built from kit flip-flops gave reset pulses of 642 to 1307 ps, because
@@ -212,7 +212,7 @@ findings below carry the same identifiers as the plan's review.
      - R = 12 kOhm, C1 = 55 pF, C2 = 1.25 pF, from an estimate of the sampled loop with the measured gains and currents (design notes).
      - the margin table in the design notes; ``model`` loop_margin; ``pll`` settle and
        period_pp
-     - estimate 51.9 to 54.7 deg at the three corners, 49.2 deg at ff_hot_low; loop_margin pending until the model
+     - met: loop_margin 51.1 to 56.9 deg from the model at tt, ss_cold and ff_hot for N = 20 and 30 (estimate 49.2 deg at ff_hot_low)
    * - R5-3
      - Run cost grows with the drawn core and with faults on loop rows.
      - high
@@ -244,3 +244,64 @@ findings below carry the same identifiers as the plan's review.
        and every check runs with it first on PATH. ``.ci/run`` installs python3-venv.
      - ``.ci/run`` on a clean clone with an empty HOME
      - closed
+
+Review of the model and the flow
+--------------------------------
+
+The model (``model/``, ``osatune/model.py``, ``osatune/margin.py``) and the flow (``flow/``) were
+read as sources, with the logs of their first runs. No simulation was made for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - M-1
+     - The flow extracts one typical SPEF, and both Liberty corners are timed with it, so the
+       slow corner's setup slack is read with less RC than the corner allows.
+     - low
+     - None yet. The setup slack at 350 MHz is 1.30 ns, and the sweep closes up to 769 MHz.
+     - ``flow`` setup_slack_ns; ``doc/flow.md``
+     - open
+   * - M-2
+     - The port budgets (a fifth of the period on every input and output) are our own, and the
+       worst setup path at 350 MHz is the ``fb`` output against it.
+     - low
+     - Kept: ``fb`` drives one kit buffer inside the macro, so the budget is generous.
+     - ``flow`` setup_slack_ns
+     - met, 1.30 ns
+   * - M-3
+     - The model has no cycle slip and leaves out the slow V-to-I below the window, the idle
+       leakage at the low edge and the reset kick, so it settles up to 12% fast.
+     - medium
+     - None yet; the goal of 20% holds.
+     - goal ``model_settle_error_pct``
+     - met, 12.3% at tt, N = 24
+   * - M-4
+     - The wake-up is a measured current profile, not the single delay that the plan names,
+       because the boost makes both currents several times too large at first.
+     - low
+     - The profile is measured at the corner with one source held on; the 2% time is still
+       printed as ``t_wake_us``.
+     - ``model`` t_wake_us
+     - closed
+   * - M-5
+     - A filter fit that took C1 as a short at 100 MHz stopped the bench when the resistor was
+       short, which hid the fault it should have shown.
+     - medium
+     - C2 is solved for, and the elements must match a third reading at 1 MHz.
+     - ``tests/test_model.py``; fault ``lpf_short_resistor``
+     - closed
+   * - M-6
+     - The model bench measures every block again for each row it serves (nine runs of 90 to
+       100 CPU-s), which adds about 15 CPU-min to CI, and its fault reruns six of them.
+     - medium
+     - None yet; benches share no results. See R4-5.
+     - CI time in the README
+     - open
+

@@ -1,41 +1,60 @@
-"""Plot VCTRL and the N-period mean frequency of CLKOUT from loop runs (pll.raw) into a PNG."""
-
 import argparse
+import sys
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
-from osatune import rawfile, settle
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from osatune import rawfile, settle  # noqa: E402
+
+CORNERS = {"tt": 1.20, "ss_cold": 1.08, "ff_hot": 1.32}
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+RATIOS = {30: "-", 20: "--"}
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("output", type=Path)
-    parser.add_argument("runs", nargs="+", help="LABEL:N:PATH to a pll.raw")
+    parser = argparse.ArgumentParser(description="wake-up from PD at the three corners, N = 20 and 30 (pll runs)")
+    parser.add_argument("runs", nargs="?", type=Path, default=ROOT / "build/signoff/osatune/spec")
+    parser.add_argument("-o", "--output", type=Path, default=ROOT / "doc/plots/wakeup.png")
     args = parser.parse_args()
+
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
-    for run in args.runs:
-        label, ratio, path = run.split(":", 2)
-        ratio = int(ratio)
-        wave = rawfile.read(path)
-        time = wave["time"]
-        top.plot(time * 1e6, wave["v(xdut.vctrl)"], label=label, linewidth=1)
-        edges = settle.rising_crossings(time, wave["v(clkout)"], wave["v(clkout)"].max() / 2)
-        mean = ratio / (edges[ratio:] - edges[:-ratio])
-        bottom.plot(edges[ratio:] * 1e6, mean / (ratio * settle.REFERENCE_HZ), label=label, linewidth=1)
+    drawn = 0
+    for corner, vdd in CORNERS.items():
+        for ratio, style in RATIOS.items():
+            path = args.runs / "pll" / f"{corner}_n_{ratio}" / "pll.raw"
+            if not path.is_file():
+                print(f"wakeup.py: no {path}, left out", file=sys.stderr)
+                continue
+            wave = rawfile.read(path)
+            time = wave["time"]
+            label = f"{corner}, N = {ratio}"
+            top.plot(time * 1e6, wave["v(xdut.vctrl)"], style, color=COLOURS[corner], label=label, linewidth=0.8)
+
+            # N-period mean, as the settling time is judged
+            edges = settle.rising_crossings(time, wave["v(clkout)"], vdd / 2)
+            mean = ratio / (edges[ratio:] - edges[:-ratio])
+            bottom.plot(edges[ratio:] * 1e6, mean / 1e6, style, color=COLOURS[corner], linewidth=0.8)
+            drawn += 1
+    if not drawn:
+        sys.exit(f"wakeup.py: no pll runs under {args.runs}")
+
+    for ratio in RATIOS:
+        bottom.axhspan(0.99 * ratio * settle.REFERENCE_HZ / 1e6, 1.01 * ratio * settle.REFERENCE_HZ / 1e6,
+                       color="grey", alpha=0.3, linewidth=0)
     top.set_ylabel("VCTRL (V)")
-    top.legend(fontsize=8)
+    top.legend(fontsize=7, ncol=3, loc="lower right")
     top.grid(True, alpha=0.3)
-    bottom.set_ylabel("f / (N x 10 MHz)")
-    bottom.set_xlabel("time (us)")
-    bottom.set_ylim(0.9, 1.1)
-    bottom.axhspan(0.99, 1.01, color="green", alpha=0.15)
+    bottom.set_ylabel("N-period mean (MHz)")
+    bottom.set_xlabel("time (us), PD falls at 0.1 us")
+    bottom.set_ylim(0, 450)
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.output)
+    print(f"wakeup.py: wrote {args.output}")
 
 
 if __name__ == "__main__":

@@ -27,8 +27,8 @@ extraction of it with parallel fingers merged and shorted dummies dropped (`make
 circuit with 59 devices in place of 193); `signoff/core.toml` judges the drawn cells on Magic's own
 extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads. Every figure
 below comes from one whole `signoff run signoff/osatune.toml` of this tree on a clean clone with an
-empty HOME ("drawn core" means bias, itrim and cp extracted). Rows marked pending are listed in
-`signoff/pending`.
+empty HOME, which ended SIGNOFF PASS. "Drawn core" means bias, itrim and cp extracted, and the
+`model` rows come from the real-number model. What is not met yet is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -44,9 +44,14 @@ empty HOME ("drawn core" means bias, itrim and cp extracted). Rows marked pendin
 | bias_startup | 1 us | 0.29 us | 0.47 us | 0.29 us | `bias`, drawn core |
 | power, N = 25 | 1.5 mW | 0.378 mW | | | `power`, drawn core |
 | pd_current | 1 uA | | | 0.597 uA | `pdcurrent`, drawn core |
-| loop_margin, model_settle, jitter | | pending (model not built) | | | `model` |
+| loop_margin, N = 20 | 45 deg | 53.7 deg | 56.9 deg | 51.8 deg | `model`, drawn core |
+| loop_margin, N = 30 | 45 deg | 54.5 deg | 55.1 deg | 51.1 deg | `model`, drawn core |
+| model_settle, N = 24 (reported) | | 2.12 us | | | `model`, drawn core |
+| model_settle_error_pct (goal) | 20% | 12.4% against settle_extracted | | | `model` and `pll` |
+| jitter, N = 24 (estimate, stretch) | 5 ps | 2.61 ps | 2.50 ps | 2.27 ps | `model`, vco_stage .noise |
 | divider_failures, divider_ratios, divider_reset | 0, 29, 0 | 0, 29, 0 | | | `divider` (Icarus) |
-| flow_* | | pending (flow not built) | | | `flow` |
+| flow_setup, flow_hold (slow and fast, 5% derate) | 0 ns | 1.297 ns, 0.182 ns | | | `flow` (`doc/flow.md`) |
+| flow_period, flow_derate, flow_corners, flow_violations | 2.857 ns, 5%, 2, 0 | 2.857 ns, 5%, 2, 0 | | | `flow` |
 
 The project's own rows:
 
@@ -107,6 +112,7 @@ beside the range 3 to 31.
 | `pfd` | xschem | two set-reset latches with one-stage reset, compensated RC reset delay, a reset line held until both latches have reset, PD hold |
 | `divider` | `rtl/divider.sv` | five-bit counter loading 32 - N, terminal count registered one state early |
 | `osatune` | `spice/osatune.spice` | top level: REF gate, blocks, kit-cell clock driver and divider port buffers |
+| model | `model/*.sv` | real-number loop model (pfd, pump, filter, vco and the divider RTL) run in Icarus by the `model` bench, with every parameter measured on the blocks at the corner |
 
 The drawn cells are typed in Magic Tcl (`layout/bias.tcl`, `layout/itrim.tcl`, `layout/cp.tcl`)
 with the kit's device generators, and `make layout` writes their GDS under `build/layout/`.
@@ -120,8 +126,8 @@ and divider-speed benches simulate its Yosys gate netlist, typed out as SPICE by
 ## Tools and commands
 
 The project needs `signoff` (the sign-off command on this machine), ngspice with the kit's OSDI
-models, xschem, Magic, KLayout, Icarus Verilog, Yosys with `read_slang`, Python 3 with venv, make
-and patch. `make` builds a virtual environment under `build/venv` with the packages of
+models, xschem, Magic, KLayout, Icarus Verilog, Yosys with `read_slang`, the OpenROAD flow
+scripts with OpenROAD and OpenSTA, Python 3 with venv, make and patch. `make` builds a virtual environment under `build/venv` with the packages of
 `requirements.txt` (numpy, pytest and klayout from PyPI), because the system python3 of a
 Debian machine is externally managed. Only a `signoff run` whose last line is SIGNOFF PASS is
 signed off. Rows not met yet are listed with their reasons in `signoff/pending`, which
@@ -131,6 +137,7 @@ signed off. Rows not met yet are listed with their reasons in `signoff/pending`,
 |---|---|
 | `make wake` | the main job: builds what it needs, then one wake-up at typical, N = 25, printing `t_settle_us` |
 | `make test` | builds netlists, the divider vvp files, the gate netlist and the layouts, runs pytest, then `signoff run` on `signoff/osatune.toml`, `signoff/core.toml` and `signoff/crossings.toml` (the CI command) |
+| `make flow-sweep` | outside CI: the divider's flow at falling clock periods, table in `build/flow/sweep.md` (recorded in `doc/flow.md`) |
 | `signoff sim signoff/osatune.toml BENCH --corner CORNER` | any one bench at one corner (after `make all venv`, with `build/venv/bin` first on PATH) |
 
 `.ci/run` installs what these need and calls `make test`.
@@ -145,8 +152,10 @@ points a microsecond. Keeping ngspice's default trtol and capping the step at 30
 
 | Run | Time | Notes |
 |---|---|---|
-| `make test` on a clean clone, 8 cores, empty HOME | 30.4 min wall, 203 CPU-min (user time of the whole `.ci/run`) | other simulations ran on the same machine at the time |
-| `signoff run signoff/osatune.toml` | about 23 min wall | seven loop runs at once took about 20 CPU-min each |
+| `make test` on a clean clone, 8 cores, empty HOME | 34.1 min wall, 209 CPU-min (user time of the whole `.ci/run`) | with the model and flow benches; 30.4 min and 203 CPU-min before they were added |
+| `signoff run signoff/osatune.toml` | about 27 min wall | seven loop runs at once took about 20 CPU-min each; the faults 262 s |
+| `model`, one row | 90 to 100 CPU-s | nine runs, one for each corner and N |
+| `flow` | about 47 CPU-s | the whole flow from an empty folder |
 | `signoff run signoff/core.toml` | about 4 min wall | DRC, LVS, extraction and the rows on Magic's own extraction |
 | `signoff run signoff/crossings.toml` | about 4 min wall | |
 | `pll`, one 10 us run, drawn core | about 20 CPU-min | seven at once on the loaded machine; 16 CPU-min estimated from a 4 us run with fewer runs beside it |

@@ -464,6 +464,13 @@ that a cell was drawn.
   built through `signoff extract`, a layout that does not match its schematic stops the build
   before any bench runs.
 
+### Device bypass
+
+- Tried: `.option bypass=1` on the 2 us loop run from the lock voltage (reduced netlist), to skip
+  the static bias devices. 206 CPU-s against 205 without, with the same 70,681 time points and
+  247,428 iterations: the kit's PSP devices come through OSDI, which evaluates every device at
+  every iteration.
+
 ### Block benches over budget
 
 - Symptom: the benches other than the loop, vco and pfd took about 74 CPU-min over the three
@@ -546,3 +553,66 @@ that a cell was drawn.
   at its starting value.
 - Fix: each figure starts where its row fails (the low edge at 1 GHz, the high edge at zero, the
   current at 300 MHz at 1e9 uA).
+
+## Model
+
+### Wake-up as a delay
+
+- Symptom: with the pump held off until its gate lines were within 2% of their final level
+  (0.49 us at tt), the model settled in 3.42 us against 2.42 us on the transistors at tt,
+  N = 24; with no delay at all it read 2.92 us.
+- Cause: the wake-up boost makes both pump currents far too large at first (the up current about
+  nine times its final value 50 ns after PD falls, the down current about four times at 120 ns),
+  so the transistor VCTRL is already at 0.29 V 0.2 us after PD falls.
+- Fix: two short runs with one source held on give each current in 10 ns bins over the first
+  1.5 us, as a share of its final value, and the pump model follows these shares. The 2%
+  settling time of the currents is still printed as `t_wake_us`.
+
+### Filter elements from two frequencies
+
+- Symptom: with the filter resistor at a tenth of its length the bench stopped, because the
+  elements it found did not reproduce the admittance it had read at 100 MHz (3% off).
+- Cause: the elements were taken with C1 as a short at 100 MHz, which holds next to 12 kOhm but
+  not next to 1.2 kOhm.
+- Fix: C2 is solved for, so that the series branch left at 100 MHz and C2 add up to the total
+  read at 1 kHz, and the elements must also reproduce a third reading at 1 MHz within 1%.
+
+### Settling of the model
+
+- The model settles 0 to 12% faster than the transistors (2.12 against 2.42 us at tt, N = 24).
+  It has no cycle slip: the transistor VCTRL dips to 0.28 V at 0.7 us and the model's does not.
+  It also leaves out the slow V-to-I on a rising VCTRL below the window (its table is swept
+  downwards), the idle leakage at the low window edge, the reset kick, and the REF gate and
+  divider buffer delays.
+- At ff_hot, N = 30 the model read 2.02 us with the pump measured at the N = 20 lock voltage and
+  2.34 us at its own; the 1% crossing can fall either side of a slow tail.
+
+## Divider flow
+
+### Power grid on a small core
+
+- Symptom: pdngen stopped with PDN-0185 at 30% utilisation.
+- Cause: the platform's TopMetal1 straps need a core wider than about 44 um.
+- Fix: `CORE_UTILIZATION = 10` gives a 76 x 72 um core for the 40 cells.
+
+### Placement on every core
+
+- Symptom: global placement of 37 cells took 240 CPU-s, the whole flow about 290 CPU-s.
+- Cause: the placer's threads wait on each other when every core of a loaded machine gets one.
+- Fix: `NUM_CORES = 1`. The flow takes about 47 CPU-s with the same result.
+
+### Dummy clock load without parasitics
+
+- Symptom: at 1.1 ns the timing session reported a driver with no parasitics, and the bench
+  failed the run.
+- Cause: the tree builder adds a dummy clock load (`clkload0`) whose output pin is not connected.
+- Fix: unconnected output pins are listed and may lack parasitics; any other driver without them
+  still fails the run.
+
+### Two sets of Liberty files
+
+- The platform's Liberty copies (revision 0.1.3) differ from the kit's (0.1.4, other footprint
+  names), so `LIB_FILES`, `SLOW_LIB_FILES` and `FAST_LIB_FILES` all point at the kit's.
+- `5_route_drc.rpt` is empty when there are no violations, so the bench also reads the final
+  count from the routing log, and the two must agree.
+

@@ -1,0 +1,207 @@
+# Osatune datasheet
+
+Osatune is a clock-multiplier macro on IHP SG13G2, built with sg13_lv devices only. It is an
+integer-N charge-pump PLL that takes a 10 MHz reference and drives N x 10 MHz (N = 20 to 30) into
+a 200 fF clock tree from one supply. A reference of about 10 uA from a beta multiplier feeds a
+trimmed mirror bank that sets the pump current (20 uA after trim). The pump charges a
+second-order filter (12 kOhm, 55 pF, 1.25 pF), whose voltage VCTRL drives a three-stage
+current-starved ring through a V-to-I. A five-bit counter divides the ring's clock by N for the
+phase detector. The blocks are listed in Osatune (Blocks).
+
+Between frames PD is held high and the macro is dark, with no DC path in any block. When PD
+falls, the loop starts from a known state (VCTRL at VSS, divider reset) and settles to
+N x 10 MHz within a few microseconds.
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| REF | input | 10 MHz reference at CMOS levels, may run during power-down |
+| PD | input | high for power-down |
+| N[4:0] | input | multiplication factor, static, 20 to 30 in use |
+| TRIM[2:0] | input | pump-current trim code, static, set once at test |
+| CLKOUT | output | N x REF into 200 fF, low in power-down |
+
+N and TRIM must be stable while PD is low. The divider also accepts N = 3 to 19 and 31, and the
+codes 0, 1 and 2 divide by 32, 33 and 2 without locking up the counter, but the loop is only
+characterized for N = 20 to 30.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Reference frequency | | 10 | | MHz |
+| N | 20 | | 30 | |
+| Output frequency | 200 | | 300 | MHz |
+| Load on CLKOUT | | 200 | | fF |
+
+Every figure below was simulated at three corners. Four further crossings of these ranges
+(the slow corner at 1.32 V, the fast one at 1.08 V, and each mos corner with the other rppd
+corner) are reported in Crossings.
+
+| Corner | mos | res, cap, hbt | VDD | Temperature | TRIM |
+|---|---|---|---|---|---|
+| tt | tt | typical | 1.20 V | 27 C | 4 |
+| ss_cold | ss | wcs | 1.08 V | -40 C | 7 |
+| ff_hot | ff | bcs | 1.32 V | 85 C | 1 |
+
+The TRIM code of each corner is the one the `trim` bench picks for that process at 27 C, as the
+test program would set it on such a die.
+
+## Electrical characteristics
+
+Every figure comes from one CI run (`make test`) of this tree on a clean clone with an empty
+HOME. Typ is the tt corner, and Min and Max are the least and greatest of tt, ss_cold and
+ff_hot. The Run column names the bench of `signoff/osatune.toml` that made the figure, and the
+Netlist column says what it simulated:
+
+- extracted: bias, itrim and cp from the reduced extraction of their drawn layout (Magic's
+  extraction with parallel fingers merged), with the vco, lpf and pfd from their schematics
+- schematic: xschem netlists with estimated wire loads
+- model: the real-number loop model in Icarus, with every parameter measured on the blocks at
+  the corner (pump, pfd and filter from extracted and schematic runs as above)
+- RTL: the divider RTL in Icarus, gates: its Yosys gate netlist as transistors, routed: the
+  divider after the OpenROAD flow
+
+### Normal operation
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| period_pp | N = 20, last 1 us of a 10 us run | 0.03% | 0.12% | 0.23% | at most 2% | `pll` | extracted |
+| period_pp | N = 30 | 0.13% | 0.13% | 0.33% | at most 2% | `pll` | extracted |
+| power | N = 25, 1 us from lock, divider as transistors | | 0.378 mW | | at most 1.5 mW | `power` | extracted, gates |
+| loop_margin | N = 20 | 51.8 deg | 53.7 deg | 56.9 deg | at least 45 deg | `model` | model |
+| loop_margin | N = 30 | 51.1 deg | 54.5 deg | 55.1 deg | at least 45 deg | `model` | model |
+| jitter (estimate) | N = 24, rms period, from the ring stage's .noise | 2.27 ps | 2.61 ps | 2.61 ps | at most 5 ps (stretch) | `model` | model |
+| vco_low | VCTRL = 0.30 V | 106 MHz | 136 MHz | 156 MHz | at most 180 MHz | `vco` | schematic |
+| vco_high | VCTRL = VDD - 0.30 V | 357 MHz | 456 MHz | 471 MHz | at least 330 MHz | `vco` | schematic |
+| vco_gain_min | lower gain at the 200 and 300 MHz lock voltages | 424 MHz/V | 511 MHz/V | 511 MHz/V | at least 420 MHz/V | `vco` | schematic |
+| vco_gain_max | higher gain at the 200 and 300 MHz lock voltages | 425 MHz/V | 516 MHz/V | 516 MHz/V | at most 600 MHz/V | `vco` | schematic |
+| vco_current | vco and level restorer at 300 MHz | 128 uA | 148 uA | 218 uA | at most 300 uA | `vco` | schematic |
+| pfd_reset_min | shortest UP or DN pulse, REF and FB together | 362 ps | 430 ps | 542 ps | at least 300 ps | `pfd` | schematic |
+| pfd_reset_max | longest UP or DN pulse, REF and FB together | 364 ps | 431 ps | 543 ps | at most 600 ps | `pfd` | schematic |
+| pfd_release | higher latch output when the reset line is released | -1.7 mV | -0.7 mV | 0.9 mV | at most 0.1 V | `pfd` | schematic |
+| pfd_skew | UPB falling to DN rising, REF and FB together | 3.6 ps | 4.1 ps | 7.0 ps | at most 50 ps | `pfd` | schematic |
+| pump_pulse | 300, 450 and 600 ps pulses against I x t, worst of six | 5.5% | 6.4% | 8.3% | at most 10% | `cppulse` | extracted |
+| pump_kick | net charge of one reset pulse on OUT, control window | 1.8 fC | 3.8 fC | 7.9 fC | at most 10 fC | `cpkick` | extracted |
+| pump_mismatch | up against down at the mid lock voltage, 40 samples, mean -/+ 3 sigma | -2.05% | | +2.91% | within 5% | `cpmatch` | extracted |
+| iref | steady, into the itrim input diode, 27 C | 8.74 uA | 9.94 uA | 11.28 uA | 8.7 to 11.3 uA | `iref` | extracted |
+| divider_failures | N = 3 to 31 | | 0 | | 0 | `divider` | RTL |
+| divider_ratios | ratios checked | | 29 | | at least 29 | `divider` | RTL |
+| divider_speed | ratio error at N = 3 and 30, VCTRL = VDD | 0.0004% | 0.0004% | 0.014% | at most 0.5% | `divspeed` | gates |
+| flow_setup | worst setup slack, slow and fast Liberty, 5% derate | | 1.297 ns | | at least 0 ns | `flow` | routed |
+| flow_hold | worst hold slack, slow and fast Liberty, 5% derate | | 0.182 ns | | at least 0 ns | `flow` | routed |
+| flow_period | clock period timed (350 MHz) | | 2.857 ns | | at most 2.857 ns | `flow` | routed |
+| flow_derate | early and late derate | | 5% | | at least 5% | `flow` | routed |
+| flow_corners | Liberty corners timed | | 2 | | at least 2 | `flow` | routed |
+| flow_violations | detailed-route violations | | 0 | | 0 | `flow` | routed |
+
+Power is given at tt alone, as the specification gives it. The power run finds the lock
+voltage on the vco alone and starts the macro there, but the pump's wake-up boost kicks VCTRL on
+the first reference edges, so CLKOUT averages 248.2 MHz in the window instead of 250 MHz. The
+power figure reads low by about the same share (design notes, power run out of lock after the
+wake-up boost).
+
+The routed divider closes timing up to 769 MHz in `make flow-sweep` (Divider flow), above the
+vco's 471 MHz at the top of the control window.
+
+### Wake-up from power-down
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| settle | N = 20, to 1% of N x 10 MHz after PD falls | 1.84 us | 2.03 us | 2.92 us | at most 8 us | `pll` | extracted |
+| settle | N = 30 | 2.54 us | 2.73 us | 4.33 us | at most 8 us | `pll` | extracted |
+| settle_extracted | N = 24, tt | | 2.42 us | | at most 8 us | `pll` | extracted |
+| model_settle | N = 24, tt | | 2.12 us | | reported | `model` | model |
+| model_settle_error_pct | model_settle against settle_extracted | | 12.4% | | at most 20% | goal | model, extracted |
+| bias_startup | reference to 90% of its current, worst of every start | 0.29 us | 0.29 us | 0.47 us | at most 1 us | `bias` | extracted |
+| pump_wake | ICP and VBN 0.5 us after PD falls, against their final level | 1.8% | 1.8% | 4.7% | at most 5% | `cpwake` | extracted |
+| divider_reset | output bits unknown after reset | | 0 | | 0 | `divider` | RTL |
+
+Settling is judged on the mean frequency of every window of N output periods. The slowest case
+is ss_cold at N = 30, where the loop overshoots to about 325 MHz before it settles.
+
+### Trim
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| pump_trimmed | error from 20 uA with the picked code, 27 C, every supply and lock voltage | 4.03% (code 4) | 4.03% (code 4) | 6.27% (code 1) | at most 8% | `trim` | extracted |
+| pump_untrimmed | error from 20 uA at the mid code (4), 27 C | 4.03% | 4.03% | 17.9% | reported | `trim` | extracted |
+| pump_drift | trimmed current change from -40 to 85 C | 32.3% | 35.6% | 37.3% | reported | `trim` | extracted |
+
+The trim bench picks codes 4, 7 and 1 at tt, ss_cold and ff_hot. The error at ss_cold (code 7)
+is 5.21% with the top code, so a die slower than ss has no code left to raise its current.
+The trimmed current follows the reference's T/R and rises by about a third from -40 to 85 C.
+The loop rows above are simulated with the pump current of each corner's own temperature.
+
+### Power-down
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| pd_current | supply current, divider included, ff_hot | | | 0.597 uA | at most 1 uA | `pdcurrent` | extracted, gates |
+| pfd_pd_hold | highest UP or DN while REF and FB toggle | 0.02 mV | 0.04 mV | 0.06 mV | at most 0.1 V | `pfd` | schematic |
+
+Power-down current is given at ff_hot alone, as the specification gives it. In power-down
+CLKOUT is low and VCTRL is held at VSS.
+
+## Curves
+
+The curves are drawn by the scripts in `doc/plots` from the run folders of the CI run above
+(`make plots` outside CI).
+
+![Wake-up at the three corners, N = 20 and 30](plots/wakeup.png)
+
+Wake-up from PD at tt, ss_cold and ff_hot for N = 20 and 30: VCTRL and the mean frequency of
+every window of N output periods (`pll` runs, extracted core). The grey bands are 1% about
+N x 10 MHz. The first reference edges after PD falls kick VCTRL to 0.95 V (ss_cold) to 1.24 V
+(ff_hot), because the pump's wake-up boost makes both currents far too large for a few hundred
+nanoseconds.
+
+![vco frequency against VCTRL](plots/tuning.png)
+
+The vco's tuning curve at each corner, swept downwards on the vco schematic with its clock and
+divider buffers (the tuning table of the `model` runs, the same at every N of a corner). The
+dotted lines mark the control window, 0.30 V to VDD - 0.30 V, and the grey band is the lock
+range. At the window edges the table reads within 4 MHz of the `vco` rows. At ff_hot and 0.10 V
+it reads 0 MHz, which means the ring gave fewer than three edges in a 50 ns count (below about
+40 MHz or stopped).
+
+![Pump current against trim code](plots/trim.png)
+
+Pump current against TRIM[2:0] at 27 C and 1.2 V, the mean of the up and down currents at the
+mid lock voltage (250 MHz), with the picked code circled (`trim` runs, extracted core). The
+grey band is 20 uA within 8%.
+
+![The model against the transistors, tt, N = 24](plots/model.png)
+
+Wake-up at tt, N = 24 from the real-number model (`model` run) and from the transistors (`pll`
+run, extracted core). The model leaves out the cycle slip near 0.7 us, the slow V-to-I on a
+rising VCTRL below the window, the idle leakage at the low window edge and the reset kick
+(design notes, settling of the model).
+
+![The drawn core: bias, itrim and cp](plots/core.png)
+
+The drawn core (bias, itrim and cp) from its GDS (`make layout`). The three cells pass the kit's
+DRC with no errors and match their schematics in LVS, with no LU.b or wide-metal spacing
+violation (layout_rules), in the `signoff/core.toml` run of the same CI run. Their areas are
+5096 um2 (bias), 7627 um2 (itrim) and 52446 um2 (cp). The same run repeats three rows on Magic's
+own extraction, without the reduction: iref reads the same, pump_wake 1.8 to 4.7%, and
+pump_pulse 5.6 to 8.2% (6.0% at tt, against 6.4% on the reduced extraction).
+
+## Not run or not met
+
+- pump_pulse misses its limit at the crossing ss_cold_high (ss, -40 C, 1.32 V), where the
+  300 ps down pulse delivers 10.5% less charge than I x t against 10% (Crossings). No change to
+  the pump has been tried for it yet.
+- The power, pdcurrent and divspeed runs simulate the divider's Yosys gate netlist from
+  `synth/`, not the netlist that the flow places, routes and times.
+- The flow times both Liberty corners with one typical SPEF (Divider flow).
+- Mismatch is simulated at tt alone (40 samples), and the jitter row is an estimate from the
+  ring stage's .noise, because ngspice's devices are silent in transient.
+- The pump takes an idle current of 95 to 635 nA into OUT at the low edge of the control window
+  (design notes, idle current into OUT at the low window edge). The loop is judged with it.
+- The macro has no Liberty view.
+- The CI run takes @@ CPU-min (user time of the whole run), over its budget of 180 CPU-min.
