@@ -116,3 +116,22 @@ build/flow/main/figures.txt: $(FLOW_SOURCES)
 
 flow-sweep: $(FLOW_SOURCES)
 	python3 flow/run.py --sweep
+
+# PLOTS
+# Outside CI. The curves are drawn from the runs that signoff/osatune.toml leaves under
+# build/signoff, so `make test` must have run first. matplotlib gets a virtual environment of
+# its own to keep it out of the CI one.
+PLOTVENV := build/plotvenv
+PLOT_RUNS ?= build/signoff/osatune/spec
+PLOTS := wakeup tuning trim model
+
+.PHONY: plots
+
+$(PLOTVENV)/installed:
+	python3 -m venv $(PLOTVENV)
+	$(PLOTVENV)/bin/pip install -q --disable-pip-version-check matplotlib numpy
+	touch $@
+
+plots: $(PLOTVENV)/installed layout
+	for plot in $(PLOTS); do $(PLOTVENV)/bin/python doc/plots/$$plot.py $(PLOT_RUNS) || exit 1; done
+	$(VENV)/bin/python doc/plots/core.py

@@ -76,11 +76,13 @@ averaged 248.2 MHz in its window, because the pump's wake-up boost kicks VCTRL o
 reference edges (design notes). The trim bench still picks codes 4, 7 and 1. The crossings of the
 specification's ranges are in `doc/crossings.md`.
 
-![Wake-up at tt, N = 25 and ss_cold, N = 30 (schematic, pll bench)](doc/plots/wakeup.png)
+The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, and the
+main curves. They are made by `make plots` from the runs that `make test` leaves under
+`build/signoff`; the ones shown here come from the CI run named above.
 
-The wake-up plot is made by `doc/plots/wakeup.py` from the `pll.raw` of two runs of the first
-cut, and it has not been made again since the vco and filter changed. The drawn core is shown by
-`doc/plots/core.py`:
+![Wake-up at tt, ss_cold and ff_hot, N = 20 and 30 (drawn core, pll bench)](doc/plots/wakeup.png)
+
+The drawn core is shown by `doc/plots/core.py` from the GDS that `make layout` writes:
 
 ![The drawn core: bias, itrim and cp](doc/plots/core.png)
 

@@ -63,8 +63,9 @@ Netlist column says what it simulated:
 - schematic: xschem netlists with estimated wire loads
 - model: the real-number loop model in Icarus, with every parameter measured on the blocks at
   the corner (pump, pfd and filter from extracted and schematic runs as above)
-- RTL: the divider RTL in Icarus, gates: its Yosys gate netlist as transistors, routed: the
-  divider after the OpenROAD flow
+- RTL: the divider RTL in Icarus
+- gates: the divider's Yosys gate netlist, simulated as transistors
+- routed: the divider after the OpenROAD flow, timed with its SPEF
 
 ### Normal operation
 
@@ -193,6 +194,9 @@ pump_pulse 5.6 to 8.2% (6.0% at tt, against 6.4% on the reduced extraction).
 
 ## Not run or not met
 
+Every row is met at the three corners, and the `signoff/osatune.toml` run ends in SIGNOFF PASS.
+The following are open:
+
 - pump_pulse misses its limit at the crossing ss_cold_high (ss, -40 C, 1.32 V), where the
   300 ps down pulse delivers 10.5% less charge than I x t against 10% (Crossings). No change to
   the pump has been tried for it yet.
@@ -204,4 +208,5 @@ pump_pulse 5.6 to 8.2% (6.0% at tt, against 6.4% on the reduced extraction).
 - The pump takes an idle current of 95 to 635 nA into OUT at the low edge of the control window
   (design notes, idle current into OUT at the low window edge). The loop is judged with it.
 - The macro has no Liberty view.
-- The CI run takes @@ CPU-min (user time of the whole run), over its budget of 180 CPU-min.
+- CI is over its budget of 180 CPU-min. The CI run above took 209 CPU-min (user time of the
+  whole `.ci/run`) and 34.1 min of wall time.

@@ -517,8 +517,8 @@ that a cell was drawn.
 - Cause: the boost pulls ICP to about 0.14 V and VBN overshoots to about 0.9 V, so both pump
   currents are far too large while the first reset pulses are on.
 - Not fixed in the pump yet. The `power` bench prints the CLKOUT frequency and the drift of VCTRL
-  in its window and refuses a run more than 2% off N x 10 MHz, so the power figure reads about
-  1.6% low for now.
+  in its window and refuses a run more than 2% off N x 10 MHz. With the vco of the rppd and rsil
+  V-to-I, CLKOUT averages 248.2 MHz in the window, so the power figure reads about 0.7% low.
 
 ### Power search and the time step
 
