@@ -616,3 +616,14 @@ that a cell was drawn.
 - `5_route_drc.rpt` is empty when there are no violations, so the bench also reads the final
   count from the routing log, and the two must agree.
 
+### Routed netlist in the transistor benches (open)
+
+- Symptom: with the gate netlist typed out from the flow's routed `6_final.v` in place of the
+  Yosys netlist, pdcurrent read 572 uA at ff_hot, the power run's CLKOUT ran at 548 MHz, and the
+  divspeed measures found no edges.
+- Cause: the routed module lists its ports as clk, fb, pd, n, while the Yosys one lists clk, pd,
+  n, fb. `synth/gates_to_spice.py` keeps the module's order, so the subcircuit's pins no longer
+  matched the instance in `spice/osatune.spice`.
+- Next: write the subcircuit's ports in the top level's order whatever the module's, with a test,
+  then switch the three benches to the routed netlist. They still simulate the Yosys netlist.
+
