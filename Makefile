@@ -35,17 +35,15 @@ build/rtl/divider_cosim.vvp: rtl/divider_cosim.sv rtl/divider.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # GATE NETLIST
-gates: build/synth/divider_gates.spice
+# The transistor benches simulate the netlist that the flow routes and times, typed out as kit
+# cells in the top level's port order
+FLOW_NETLIST := build/flow/main/results/ihp-sg13g2/divider/base/6_final.v
 
-build/synth/typ.lib:
-	@mkdir -p build/synth
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+gates: build/gates/divider.spice
 
-build/synth/divider_gates.v: rtl/divider.sv synth/divider.ys build/synth/typ.lib
-	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -s synth/divider.ys
-
-build/synth/divider_gates.spice: build/synth/divider_gates.v synth/gates_to_spice.py
-	python3 synth/gates_to_spice.py $< $(STDCELL_SPICE) $@
+build/gates/divider.spice: build/flow/main/figures.txt synth/gates_to_spice.py signoff/osatune.toml
+	@mkdir -p build/gates
+	python3 synth/gates_to_spice.py $(FLOW_NETLIST) $(STDCELL_SPICE) $@ --config signoff/osatune.toml --bench power
 
 # PYTHON
 # A virtual environment under build/ holds pytest and numpy, because the system python3 of a

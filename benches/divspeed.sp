@@ -1,5 +1,5 @@
 Divider gate netlist clocked by the VCO at its top speed
-.include $ROOT/build/synth/divider_gates.spice
+.include $ROOT/build/gates/divider.spice
 
 * SUPPLY
 * The bench's own drivers sit on a supply of their own, out of the macro's current

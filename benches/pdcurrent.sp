@@ -1,6 +1,6 @@
 Osatune supply current in power-down, divider as gates
 .include $ROOT/spice/osatune.spice
-.include $ROOT/build/synth/divider_gates.spice
+.include $ROOT/build/gates/divider.spice
 
 .param n=25
 

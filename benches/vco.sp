@@ -169,6 +169,10 @@ while j < 2
     let vb = vx
     let fb = fx
     let n = n + 1
+    * Within 1 MHz of the target (2 to 3 mV) the search stops
+    if abs(fx) < 1
+      let n = 4
+    end
   end
   let vfound[j] = vx
   let ifound[j] = ix

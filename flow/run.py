@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 BUILD = ROOT / "build" / "flow"
+MAIN = BUILD / "main"           # the run whose netlist the transistor benches simulate
 CONFIG = FLOW / "config.mk"
 SDC = FLOW / "constraint.sdc"
 DESIGN = "divider"
@@ -335,6 +336,25 @@ def measure(work, period=None):
     return figures
 
 
+# SIMULATED NETLIST
+def netlist_path(work):
+    return work / "results" / PLATFORM / DESIGN / "base" / "6_final.v"
+
+
+def same_netlist(netlist, simulated):
+    """Fail unless the routed netlist is, line for line, the one that the benches simulate."""
+    if not Path(simulated).is_file():
+        raise FlowError(f"{simulated} is missing, so no netlist is simulated; run make gates")
+    ours = read_report(netlist).splitlines()
+    theirs = Path(simulated).read_text(errors="replace").splitlines()
+    for number, (line, other) in enumerate(zip(ours, theirs), 1):
+        if line != other:
+            raise FlowError(f"{netlist} differs from the simulated {simulated} at line {number}: "
+                            f"{line.strip()!r} against {other.strip()!r}")
+    if len(ours) != len(theirs):
+        raise FlowError(f"{netlist} has {len(ours)} lines and the simulated {simulated} {len(theirs)}")
+
+
 # SWEEP
 def closes(figures):
     return figures["setup_slack_ns"] >= 0 and figures["hold_slack_ns"] >= 0 and figures["route_violations"] == 0
@@ -382,6 +402,15 @@ def main():
         return 1
     (work / "figures.txt").write_text(format_figures(figures))
     sys.stdout.write(format_figures(figures))
+
+    # A second run of the same sources must route the very netlist that the build typed out for
+    # the benches, or the gates that are timed are not the gates that are simulated
+    if work != MAIN.resolve() and args.period is None:
+        try:
+            same_netlist(netlist_path(work), netlist_path(MAIN.resolve()))
+        except (FlowError, ReportError) as error:
+            print(f"flow: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

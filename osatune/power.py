@@ -141,7 +141,7 @@ def loop_deck(header, netlist, temp, supply, ratio, vlock, max_step=MAX_STEP_S):
     return "\n".join([
         f"* power at lock, N = {ratio}, divider as gates",
         f".include {header}", f".include {netlist}",
-        f".include {ROOT}/spice/osatune.spice", f".include {ROOT}/build/synth/divider_gates.spice",
+        f".include {ROOT}/spice/osatune.spice", f".include {ROOT}/build/gates/divider.spice",
         f".temp {temp}", f".param n={ratio}",
         "",
         "* SUPPLY",

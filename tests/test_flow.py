@@ -207,3 +207,60 @@ def test_route_with_violations():
 def test_bad_route_reports_fail(log, report):
     with pytest.raises(run.ReportError):
         run.route_violations(log, report)
+
+
+# SIMULATED NETLIST
+
+NETLIST = "module divider (clk,\n    fb);\n sg13g2_buf_1 output7 (.A(net7),\n    .X(fb));\nendmodule\n"
+
+
+def test_same_netlist_passes(tmp_path):
+    (tmp_path / "bench.v").write_text(NETLIST)
+    (tmp_path / "main.v").write_text(NETLIST)
+    run.same_netlist(tmp_path / "bench.v", tmp_path / "main.v")
+
+
+@pytest.mark.parametrize("other, message", [
+    (NETLIST.replace("net7", "net8"), "line 3"),
+    (NETLIST.replace("endmodule\n", ""), "lines"),
+    (NETLIST + "\n// spare\n", "lines"),
+])
+def test_a_different_netlist_fails(tmp_path, other, message):
+    (tmp_path / "bench.v").write_text(NETLIST)
+    (tmp_path / "main.v").write_text(other)
+    with pytest.raises(run.FlowError, match=message):
+        run.same_netlist(tmp_path / "bench.v", tmp_path / "main.v")
+    with pytest.raises(run.FlowError, match=message):
+        run.same_netlist(tmp_path / "main.v", tmp_path / "bench.v")
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    (tmp_path / "bench.v").write_text(NETLIST)
+    with pytest.raises(run.FlowError, match="make gates"):
+        run.same_netlist(tmp_path / "bench.v", tmp_path / "main.v")
+    with pytest.raises(run.ReportError, match="missing"):
+        run.same_netlist(tmp_path / "main.v", tmp_path / "bench.v")
+
+
+def fake_runs(monkeypatch, tmp_path, main_text, bench_text):
+    def measure(work, period=None):
+        path = run.netlist_path(work)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(main_text if work == run.MAIN.resolve() else bench_text)
+        return run.combine([run.parse_timing(SLOW), run.parse_timing(FAST)], 0)
+    monkeypatch.setattr(run, "measure", measure)
+    monkeypatch.setattr(run, "MAIN", tmp_path / "main")
+    for work in ("main", "bench"):
+        monkeypatch.setattr("sys.argv", ["run.py", "--work", str(tmp_path / work)])
+        status = run.main()
+    return status
+
+
+def test_the_bench_run_passes_on_the_simulated_netlist(monkeypatch, tmp_path, capsys):
+    assert fake_runs(monkeypatch, tmp_path, NETLIST, NETLIST) == 0
+    assert "setup_slack_ns = 1.2974" in capsys.readouterr().out
+
+
+def test_the_bench_run_fails_on_another_netlist(monkeypatch, tmp_path, capsys):
+    assert fake_runs(monkeypatch, tmp_path, NETLIST, NETLIST.replace("net7", "net8")) == 1
+    assert "differs from the simulated" in capsys.readouterr().err

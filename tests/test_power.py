@@ -148,6 +148,12 @@ def test_loop_deck_starts_at_lock_with_ref_in_phase():
     assert ".param n=25" in deck
 
 
+def test_loop_deck_simulates_the_routed_divider():
+    deck = power.loop_deck("header.spice", "cells.spice", 27, SUPPLY, 25, 0.49321).splitlines()
+    assert f".include {power.ROOT}/build/gates/divider.spice" in deck
+    assert not [line for line in deck if "synth" in line]
+
+
 def test_main_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert power.main() == 2

@@ -122,8 +122,9 @@ with the kit's device generators, and `make layout` writes their GDS under `buil
 measures LU.b and the wide-metal spacing rules on the GDS beside the kit's deck.
 
 In loop runs the divider RTL runs inside ngspice through d_cosim (Icarus). The power, power-down
-and divider-speed benches simulate its Yosys gate netlist, typed out as SPICE by
-`synth/gates_to_spice.py`.
+and divider-speed benches simulate the netlist that the flow routes and times (`6_final.v`),
+typed out as SPICE by `synth/gates_to_spice.py` (`make gates`), and the `flow` bench fails when
+its own run routes a different netlist.
 
 ## Tools and commands
 

@@ -64,7 +64,8 @@ Netlist column says what it simulated:
 - model: the real-number loop model in Icarus, with every parameter measured on the blocks at
   the corner (pump, pfd and filter from extracted and schematic runs as above)
 - RTL: the divider RTL in Icarus
-- gates: the divider's Yosys gate netlist, simulated as transistors
+- gates: the divider's routed gate netlist (the flow's `6_final.v`), simulated as transistors
+  without its wires
 - routed: the divider after the OpenROAD flow, timed with its SPEF
 
 ### Normal operation
@@ -200,8 +201,8 @@ The following are open:
 - pump_pulse misses its limit at the crossing ss_cold_high (ss, -40 C, 1.32 V), where the
   300 ps down pulse delivers 10.5% less charge than I x t against 10% (Crossings). No change to
   the pump has been tried for it yet.
-- The power, pdcurrent and divspeed runs simulate the divider's Yosys gate netlist from
-  `synth/`, not the netlist that the flow places, routes and times.
+- The power, pdcurrent and divspeed runs simulate the routed cells of the divider but not its
+  routed wires (no SPEF loads).
 - The flow times both Liberty corners with one typical SPEF (Divider flow).
 - Mismatch is simulated at tt alone (40 samples), and the jitter row is an estimate from the
   ring stage's .noise, because ngspice's devices are silent in transient.

@@ -535,6 +535,37 @@ that a cell was drawn.
   REF gate, whose edges are breakpoints (0.6376 against 0.6374 uA at 100 ps, 31 against
   374 CPU-s). `divspeed` counts 60 clocks in place of about 150.
 
+### Step caps and search lengths in the block benches
+
+- Symptom: the pulse charge runs (cppulse, the model's pulse and pfd runs, cpkick) held a 10 or 20 ps
+  cap over their whole length, although the pump is idle for all but a nanosecond of each 100 ns.
+  The model's pulse run took 34 CPU-s, cpkick 35 CPU-s a corner.
+- Cause: the cap was chosen when the charge was integrated from the sampled current. With the charge
+  integrated in the circuit, the truncation error control can place the steps itself.
+- Fix: no fixed cap (1 ns) and trtol = 0.1 in place of the default 7, so the step shrinks only where
+  the pulses are. At ss_cold the model's pulse currents moved from 14.774 / 14.406 uA (10 ps cap) to
+  14.779 / 14.410 uA against 14.772 / 14.400 uA with a 4 ps cap, in 2.5 CPU-s; the reset pulse
+  read 533.5 ps against 533.6 ps with a 2 ps cap and 534.0 ps with the 10 ps cap. cpkick at ff_hot_low read
+  7.49 / 2.42 / 1.51 / 1.69 fC at the first four levels against 7.45 / 2.36 / 1.45 / 1.62 fC with
+  a 4 ps cap, where the 20 ps cap had read 7.84 / 2.99 / 2.14 / 2.32 fC; 7 CPU-s against 35.
+- The same control on a ring oscillator costs more than the cap: the model's tuning table at
+  ss_cold took 61 CPU-s with trtol = 0.1 against 21 CPU-s with its 50 ps cap, and read 0.2% higher.
+  The ring decks keep their caps. The loop decks cannot use it at all: ngspice sets trtol for a
+  circuit with XSPICE devices from the integer xtrtol, and 0.1 became 0 ("timestep too small").
+- The model runs its Icarus loop at the bench's own N only (the other N are runs of their own);
+  the phase margins of all three N are still printed. A model run at ss_cold, N = 20 took 38 CPU-s
+  against 84, with the same t_settle_us (2.9175) and pm_deg (56.903).
+- Tried on a 2 us loop run at tt from the lock voltage: a tighter reltol in place of the cap,
+  since trtol cannot go below 1 there. reltol 2e-4 with a 200 ps cap took 416 CPU-s and reltol
+  5e-4 with a 100 ps cap 304 CPU-s, against 206 CPU-s for the landed 30 ps cap (trtol 7), because
+  the Newton iterations doubled (497,000 and 365,000 against 246,000). Rejected.
+- divspeed with a 100 or 150 ps cap in place of 50 ps: no saving (272 and 277 CPU-s at ff_hot on a
+  loaded machine), because its 1,600 gate devices switch at 750 MHz and the truncation error
+  already holds the step near 38 ps. Kept at 50 ps.
+- The vco bench's lock-voltage search stops once a run reads within 1 MHz of its target, in place
+  of always taking four steps. At ss_cold the gains read 423.9 / 425.1 MHz/V against 423.7 /
+  425.2, the 300 MHz lock voltage 0.6511 V against 0.6519 V, in 85 CPU-s against 106.
+
 ## Benches
 
 ### Lock-voltage search stepped on stale values
@@ -616,14 +647,29 @@ that a cell was drawn.
 - `5_route_drc.rpt` is empty when there are no violations, so the bench also reads the final
   count from the routing log, and the two must agree.
 
-### Routed netlist in the transistor benches (open)
+### Routed netlist in the transistor benches
 
 - Symptom: with the gate netlist typed out from the flow's routed `6_final.v` in place of the
   Yosys netlist, pdcurrent read 572 uA at ff_hot, the power run's CLKOUT ran at 548 MHz, and the
   divspeed measures found no edges.
 - Cause: the routed module lists its ports as clk, fb, pd, n, while the Yosys one lists clk, pd,
-  n, fb. `synth/gates_to_spice.py` keeps the module's order, so the subcircuit's pins no longer
-  matched the instance in `spice/osatune.spice`.
-- Next: write the subcircuit's ports in the top level's order whatever the module's, with a test,
-  then switch the three benches to the routed netlist. They still simulate the Yosys netlist.
+  n, fb. `synth/gates_to_spice.py` kept the module's order, so the subcircuit's pins no longer
+  matched the instance `xdiv CKD PD N0 N1 N2 N3 N4 FBD VDD VSS divider` in `spice/osatune.spice`.
+- Fix: the script writes the ports in the instance's order (clk, pd, n_0 to n_4, fb, VDD, VSS)
+  whatever the module's order, and fails on a missing or extra port. It reads the routed netlist
+  token by token (escaped names, plain assigns, unused wires, fill and decap cells on the supplies).
+  `make gates` types out `build/flow/main/results/ihp-sg13g2/divider/base/6_final.v` to
+  `build/gates/divider.spice`, which power, pdcurrent and divspeed include, and stops when the
+  power bench's `cell` list lacks a kit cell of that netlist. The flow bench's own run compares
+  its `6_final.v` with the one in `build/flow/main` and fails when they differ. Three runs in two
+  folders gave identical files. The Yosys script of the first cut is gone.
+- Result: the routed netlist has 40 cells against the 36 of the Yosys one: seven port buffers
+  (sg13g2_buf_1), three clock-tree sg13g2_buf_4, and nor3_2 and nor4_2 picked by the resizer.
 
+| Row | Yosys netlist | Routed netlist |
+|---|---|---|
+| pd_current, ff_hot | 0.597 uA | 0.677 uA (divider 372 nA) |
+| power, tt, N = 25 | 0.378 mW | 0.408 mW |
+| divider_speed, tt / ss_cold / ff_hot | 0.014% worst | 0.0059% / 0.00069% / 0.0018% |
+
+- The benches simulate the routed cells but not the routed wires; the SPEF loads are left out.

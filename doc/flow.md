@@ -46,6 +46,9 @@ The highest frequency that closes is 769 MHz. At 1.2 ns the count[3] register-to
 fails at the slow corner.
 
 Not covered: the flow extracts one typical SPEF, and both Liberty corners are timed with it, not
-with maximum RC at the slow corner and minimum RC at the fast one. The power, power-down and
-divider-speed benches still simulate the Yosys netlist of `synth/`, not the routed one (listed in
-`signoff/pending`).
+with maximum RC at the slow corner and minimum RC at the fast one.
+
+The power, power-down and divider-speed benches simulate the routed netlist of `build/flow/main`
+(`6_final.v`, typed out by `make gates` to `build/gates/divider.spice`), and the `flow` bench fails
+when its own run routes a different netlist. They simulate the routed cells without the routed
+wires.
