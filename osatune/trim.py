@@ -50,12 +50,15 @@ def key(code, supply, level, mode):
 # LOCK VOLTAGES
 
 def sweep_levels(supply):
-    """VCTRL steps of the frequency sweep in time order, from the supply down to SWEEP_START_V.
+    """VCTRL steps of the frequency sweep in time order, from the top of the control window down to
+    SWEEP_START_V on a grid of SWEEP_STEP_V.
 
     The sweep runs downwards because the vco's V-to-I settles fast on a falling VCTRL and slowly
-    on a rising one at the bottom of the window."""
-    count = int(math.floor((supply - SWEEP_START_V) / SWEEP_STEP_V + 1e-9)) + 1
-    return [round(SWEEP_START_V + SWEEP_STEP_V * k, 3) for k in reversed(range(count))]
+    on a rising one at the bottom of the window. Every lock voltage lies inside the window (the vco
+    rows hold 330 MHz or more at its top), so no step above it is needed."""
+    top = round(supply - EDGE_V, 3)
+    count = int(math.floor((top - SWEEP_STEP_V / 2 - SWEEP_START_V) / SWEEP_STEP_V + 1e-9)) + 1
+    return [top] + [round(SWEEP_START_V + SWEEP_STEP_V * k, 3) for k in reversed(range(count))]
 
 
 def step_frequencies(time, clock, supply, levels, hold=HOLD_S, settle=SETTLE_S):

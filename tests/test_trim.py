@@ -147,10 +147,15 @@ def test_lock_voltage_refuses_mismatched_lists():
         trim.lock_voltage([0.2, 0.3], [150e6], 200e6)
 
 
-def test_sweep_levels_run_down_from_the_supply():
+def test_sweep_levels_run_down_from_the_window_top():
     levels = trim.sweep_levels(1.2)
-    assert levels[0] == pytest.approx(1.2) and levels[-1] == trim.SWEEP_START_V
-    assert all(high > low for high, low in zip(levels, levels[1:]))
+    assert levels[0] == pytest.approx(0.9) and levels[-1] == trim.SWEEP_START_V
+    assert all(high - low == pytest.approx(0.1) for high, low in zip(levels, levels[1:]))
+
+
+def test_sweep_levels_skip_a_grid_step_next_to_the_top():
+    assert trim.sweep_levels(1.32)[:3] == [1.02, 0.9, 0.8]
+    assert trim.sweep_levels(1.08)[:2] == [0.78, 0.7]
 
 
 def test_lock_voltage_reads_a_falling_staircase():

@@ -565,6 +565,10 @@ that a cell was drawn.
 - The vco bench's lock-voltage search stops once a run reads within 1 MHz of its target, in place
   of always taking four steps. At ss_cold the gains read 423.9 / 425.1 MHz/V against 423.7 /
   425.2, the 300 MHz lock voltage 0.6511 V against 0.6519 V, in 85 CPU-s against 106.
+- The trim and power benches' vco staircase starts at the top of the control window in place of
+  the supply, since every lock voltage lies inside the window: 24 steps in place of 32 over the
+  three supplies. The trim bench printed the same lock voltages, errors and codes at tt and
+  ss_cold, in 63 CPU-s against 85.
 
 ## Benches
 
