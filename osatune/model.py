@@ -28,6 +28,7 @@ STEP_S = 20e-12
 # TUNING TABLE
 TABLE_STEP_V = 0.05
 BELOW_WINDOW_V = (0.20, 0.10)   # the loop starts from VSS and crosses these on its way up
+ABOVE_WINDOW_V = (0.0, 0.1, 0.2)    # below the supply: the wake-up kick takes VCTRL above the window
 
 # PUMP
 PULSE_S = 300e-12
@@ -58,17 +59,19 @@ class ModelError(ValueError):
 # PARAMETERS
 
 def table_levels(supply, step=TABLE_STEP_V):
-    """VCTRL levels of the tuning table in time order: the window from its top down, then the levels below it."""
+    """VCTRL levels of the tuning table in time order: the levels above the window, the window from its top
+    down, then the levels below it."""
     top = round(supply - EDGE_V, 3)
+    above = [round(supply - below, 3) for below in ABOVE_WINDOW_V]
     count = int(math.floor((top - EDGE_V) / step + 1e-9))
     window = [round(top - step * k, 3) for k in range(count + 1)]
     if window[-1] > EDGE_V + 1e-9:
         window.append(EDGE_V)
-    return window + list(BELOW_WINDOW_V)
+    return above + window + list(BELOW_WINDOW_V)
 
 
 def tuning_table(levels, frequencies):
-    """(volts, hertz) in rising order. Every point of the window must run, and the curve must rise over it."""
+    """(volts, hertz) in rising order. Every point from the window's bottom up must run, and the curve must rise there."""
     volts, hertz = np.asarray(levels, float), np.asarray(frequencies, float)
     if volts.size != hertz.size or volts.size < 2:
         raise ModelError("the tuning table needs two points or more, each with a frequency")

@@ -614,9 +614,18 @@ that a cell was drawn.
 
 ### Settling of the model
 
-- The model settles 0 to 12% faster than the transistors (2.12 against 2.42 us at tt, N = 24).
-  It has no cycle slip: the transistor VCTRL dips to 0.28 V at 0.7 us and the model's does not.
-  It also leaves out the slow V-to-I on a rising VCTRL below the window (its table is swept
+- Symptom: the model settled 0 to 12% faster than the transistors (2.12 against 2.42 us at tt,
+  N = 24), and its VCTRL never dipped to 0.3 V near 0.6 us as the transistors' does.
+- Cause: the tuning table stopped at the top of the control window (0.9 V at tt), and the vco
+  model holds the end value beyond it. The pump's wake-up boost kicks VCTRL to about 1.05 V, where
+  the ring runs at 570 MHz, but the model's ring stayed at 455 MHz. It then overshot less, fell
+  back sooner, and missed the cycle slip that follows.
+- Fix: the table also holds three levels above the window, up to the supply (1.0, 1.1 and 1.2 V
+  at tt). The model's frequency in each 100 ns now follows the transistors' within 2% from 0.3 us
+  on, the slip at 0.6 us included, and it settles in 2.434 us against 2.42 us (run of the previous
+  pfd and pump, tt, N = 24). At N = 30 it reads 2.551 us against 2.537 us at ff_hot and 4.314 us
+  against 4.335 us at ss_cold (2.335 and 4.118 us before). The table run costs three more steps.
+- Still left out: the slow V-to-I on a rising VCTRL below the window (its table is swept
   downwards), the idle leakage at the low window edge, the reset kick, and the REF gate and
   divider buffer delays.
 - At ff_hot, N = 30 the model read 2.02 us with the pump measured at the N = 20 lock voltage and
