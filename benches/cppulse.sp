@@ -53,15 +53,16 @@ fcharge 0 QOUT vout 1
 cq QOUT 0 1n
 rq QOUT 0 1meg
 
-.option method=gear reltol=1e-4
+* The step follows the truncation error at a tenth of the default tolerance, with no fixed cap, so
+* it shrinks only around the pulses.
+.option method=gear reltol=1e-4 trtol=0.1
 .save i(vout) v(vdd) v(upb) v(dn) v(qout)
 
 .control
 set noaskquit
 
 * DC CURRENTS
-* Each side is averaged from 0.3 to 0.5 us after it turns on. These runs need no 10 ps cap, which
-* the pulses alone do.
+* Each side is averaged from 0.3 to 0.5 us after it turns on.
 alterparam drive=0
 alterparam uphold=1
 reset
@@ -77,7 +78,7 @@ set dn_amps = $&idn
 alterparam dnhold=0
 alterparam drive=1
 reset
-tran 2p 0.9u 0 10p
+tran 1n 0.9u 0 1n
 let vh = v(vdd)[0] / 2
 set half = $&vh
 

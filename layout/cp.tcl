@@ -146,10 +146,13 @@ set nswitch {
     {sg13_lv_nmos 4 0.13 1 BS PDB VSS}
     {sg13_lv_nmos 0.5 0.13 1 PDB PD VSS}
     {sg13_lv_nmos 1 0.13 1 VBN PD VSS}
-    {sg13_lv_nmos 10 0.13 1 SNL VDD VSS}
-    {sg13_lv_nmos 10 0.13 1 SND DN VSS}
-    {sg13_lv_nmos 1.85 0.13 1 VBN DNB SND}
-    {sg13_lv_nmos 1 0.13 1 OUT PD VSS}}
+    {sg13_lv_nmos 5 0.13 1 SNL VDD VSS}
+    {sg13_lv_nmos 5 0.13 1 SND DN VSS}
+    {sg13_lv_nmos 1.5 0.13 1 VBN DNB SND}
+    {sg13_lv_nmos 1 0.13 1 OUT PD VSS}
+    {sg13_lv_nmos 1 0.13 1 SNX DNB VSS}
+    {sg13_lv_nmos 2 0.13 1 VDD DN SNX}
+    {sg13_lv_nmos 5.6 8 1 SNX VBN SNX}}
 
 # The diode halves flank the up source and the leg, which form the matched pair.
 set C {sg13_lv_pmos 10 1.5 1 ICP ICP SPD}
@@ -164,11 +167,16 @@ set pswitch {
     {sg13_lv_pmos 8 0.13 1 SPD VSS VDD}
     {sg13_lv_pmos 8 0.13 1 SPU UPB VDD}
     {sg13_lv_pmos 8 0.13 1 SPL VSS VDD}
-    {sg13_lv_pmos 2 0.13 1 ICP UP SPU}}
+    {sg13_lv_pmos 2 0.13 1 ICP UP SPU}
+    {sg13_lv_pmos 2 0.13 1 SPX UP VDD}
+    {sg13_lv_pmos 1 0.13 1 VSS UPB SPX}
+    {sg13_lv_pmos 10 1.5 1 SPX ICP SPX}}
 
 # The switch rows sit outside the matched rows. The NMOS switches and the boost go on top, next to
 # the bus, to keep BT and KC short. SPU takes the innermost rails, because the charge on its wiring
-# is lost from every up pulse.
+# is lost from every up pulse. The charge dummies of VBN and ICP and their drivers close each
+# switch row on the right. Each driver is of one device type, so that it stays in its own row: a CMOS
+# inverter split over the two rows put 12 fF of trunk on UP and DNB and slowed the off-switches.
 set y 0
 set y [row pswitch $y $pswitch nwell SPU]
 set y [row up $y $pair_p nwell SPU]
@@ -294,7 +302,7 @@ proc spread {wanted} {
     return $places
 }
 
-set nets {VSS VDD PD UP UPB DN DNB ICP OUT VBN SPD SPL SPU SNL SND PDB BT BS KC}
+set nets {VSS VDD PD UP UPB DN DNB ICP OUT VBN SPD SPL SPU SNL SND PDB BT BS KC SNX SPX}
 foreach net $nets {set first($net) 1e9; set last($net) -1e9; set low($net) 1e9; set high($net) -1e9}
 foreach key [array names span] {
     lassign $key net y

@@ -70,7 +70,7 @@ C {lab_pin.sym} 880 380 0 0 {name=l34 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 410 0 0 {name=l35 sig_type=std_logic lab=SNL}
 C {lab_pin.sym} 920 380 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {NMOS diode A2} 840 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 380 0 0 {name=M10 w=10u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 380 0 0 {name=M10 w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 350 0 0 {name=l37 sig_type=std_logic lab=SNL}
 C {lab_pin.sym} 1180 380 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 410 0 0 {name=l39 sig_type=std_logic lab=VSS}
@@ -106,12 +106,12 @@ C {lab_pin.sym} 1180 660 0 0 {name=l62 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1220 690 0 0 {name=l63 sig_type=std_logic lab=SND}
 C {lab_pin.sym} 1220 660 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {down source B2} 1140 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 940 0 0 {name=M20 w=10u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 940 0 0 {name=M20 w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-12 ad=1.7e-12 ps=1.068e-05 pd=1.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 910 0 0 {name=l77 sig_type=std_logic lab=SND}
 C {lab_pin.sym} 580 940 0 0 {name=l78 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 620 970 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 940 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {down source switch} 540 1000 0 0 0.2 0.2 {}
+T {down source switch, 5u: a wider switch adds to SND the charge that M26 must restore at every turn-off} 540 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 940 0 0 {name=M21 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 970 0 0 {name=l81 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 880 940 0 0 {name=l82 sig_type=std_logic lab=PD}
@@ -157,12 +157,12 @@ T {NMOS gate reservoir, 11 pF, 25 times the 0.43 pF of gates on VBN} 1740 1280 0
 C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=C6 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1470 0 0 {name=l111 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 300 1530 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1780 0 0 {name=M26 w=1.85u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.29e-13 ad=6.29e-13 ps=4.38e-06 pd=4.38e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1780 0 0 {name=M26 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 1750 0 0 {name=l127 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 880 1780 0 0 {name=l128 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 920 1810 0 0 {name=l129 sig_type=std_logic lab=SND}
 C {lab_pin.sym} 920 1780 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {shorts the down source to its gate while off, so it stops at once. The width (1.85u) sets the balance of turn-on and turn-off charge, so that 300 to 600 ps pulses deliver I x t with the kick network on DNB} 840 1840 0 0 0.2 0.2 {}
+T {shorts the down source to its gate while off, so it stops at once. The width (1.5u) sets the balance of turn-on and turn-off charge, so that 300 to 600 ps pulses deliver I x t with the kick network on DNB} 840 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1780 0 0 {name=M27 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 1810 0 0 {name=l131 sig_type=std_logic lab=ICP}
 C {lab_pin.sym} 1180 1780 0 0 {name=l132 sig_type=std_logic lab=UP}
@@ -207,3 +207,37 @@ C {lab_pin.sym} 1780 2060 0 0 {name=l150 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 1820 2090 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 2060 0 0 {name=l152 sig_type=std_logic lab=VSS}
 T {stacked under the boost, off in power-down: cuts its leakage from ICP (at VDD there) from 70 nA to 3 nA at ff_hot} 1740 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2340 0 0 {name=M31 w=5.6u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.904e-12 ad=1.904e-12 ps=1.188e-05 pd=1.188e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 2310 0 0 {name=l153 sig_type=std_logic lab=SNX}
+C {lab_pin.sym} 280 2340 0 0 {name=l154 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 320 2370 0 0 {name=l155 sig_type=std_logic lab=SNX}
+C {lab_pin.sym} 320 2340 0 0 {name=l156 sig_type=std_logic lab=VSS}
+T {down charge dummy, gate on VBN, channel on while the pump is off. It gives back to VBN the gate charge that M15 and M16 draw at turn-on, so VBN holds its level through the pulse (5.6u sets the balance)} 240 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2340 0 0 {name=M32 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 2310 0 0 {name=l157 sig_type=std_logic lab=SNX}
+C {lab_pin.sym} 580 2340 0 0 {name=l158 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 620 2370 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 2340 0 0 {name=l160 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2340 0 0 {name=M33 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 2310 0 0 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 2340 0 0 {name=l162 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 920 2370 0 0 {name=l163 sig_type=std_logic lab=SNX}
+C {lab_pin.sym} 920 2340 0 0 {name=l164 sig_type=std_logic lab=VSS}
+T {drive the down dummy: to VSS on DNB (1u) and to one threshold below VDD on DN (2u, which times its release with the main sources; 1u and 4u both read worse at -40 C). Both are NMOS, so DN and DNB stay within the NMOS switch row} 540 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2340 0 0 {name=M34 w=10u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 2310 0 0 {name=l165 sig_type=std_logic lab=SPX}
+C {lab_pin.sym} 1180 2340 0 0 {name=l166 sig_type=std_logic lab=ICP}
+C {lab_pin.sym} 1220 2370 0 0 {name=l167 sig_type=std_logic lab=SPX}
+C {lab_pin.sym} 1220 2340 0 0 {name=l168 sig_type=std_logic lab=VDD}
+T {up charge dummy, one up-source unit on ICP, channel on while the pump is off, the same for ICP} 1140 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2340 0 0 {name=M35 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 2310 0 0 {name=l169 sig_type=std_logic lab=SPX}
+C {lab_pin.sym} 1480 2340 0 0 {name=l170 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 1520 2370 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 2340 0 0 {name=l172 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2340 0 0 {name=M36 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 2310 0 0 {name=l173 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 2340 0 0 {name=l174 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 1820 2370 0 0 {name=l175 sig_type=std_logic lab=SPX}
+C {lab_pin.sym} 1820 2340 0 0 {name=l176 sig_type=std_logic lab=VDD}
+T {drive the up dummy: to VDD on UP (2u) and to one threshold above VSS on UPB (1u). Both are PMOS, so UP and UPB stay within the PMOS switch row} 1440 2400 0 0 0.2 0.2 {}

@@ -143,6 +143,53 @@ that a cell was drawn.
   0.35 us after PD falls at ss_cold instead of 0.15 us. Each diode line needs the full current at
   its own level, and no boost in the pump can hold a line before IREF arrives.
 
+### Gate lines drawn down by every pulse
+
+- Symptom: the 300 ps down pulse delivered 10.5% less than I x t at the crossing ss_cold_high
+  (ss, -40 C, 1.32 V), against 10% (row pump_pulse of the crossings). A fit over the three widths
+  read about 7% of gain loss and 11 ps of dead time.
+- Cause: turning on, the down source takes about 80 fC of gate charge from VBN, which drops 7.3 mV
+  through the pulse and needs about 50 ns to recover through the diode, so the down current is
+  about 7% low for the whole pulse. ICP rises 1.3 mV on an up pulse for the same reason.
+- Fix: a charge dummy on each gate line, whose channel is on while the pump is off and releases
+  as the pump turns on: M31 (5.6/8 um, gate on VBN, source and drain on SNX, SNX to VSS by M32 on
+  DNB and up to a threshold below VDD by M33 on DN) and M34 (one up-source unit, 10/1.5 um, on
+  ICP, driven by M36 on UP and M35 on UPB). A 3.75 um down dummy read -3.1% of gain and a 7.5 um
+  one +2.3%.
+- Result: pump_pulse reads 2.5 / 7.7 / 1.2% at tt / ss_cold / ff_hot and 9.3 / 8.5 / 4.1 / 6.3% at
+  ss_cold_high / ff_hot_low / ss_res_bcs / ff_res_wcs (reduced extraction). The 8% we aimed at is
+  missed at ss_cold_high and ff_hot_low. The pump's power-down leakage rose by about 70 nA at
+  ff_hot through the dummies' drivers (pd_current 0.668 uA).
+
+### Off-switch and source switch retuned for the dummies
+
+- Symptom: with the dummies in and M26 at 1.85 um, the 300 ps down pulse spread from -6.4%
+  (ss_cold_high) to +11.7% (ff_hot_low).
+- Cause: the fixed charge per pulse is set by how M20 and M26 trade charge on SND, and M26's width
+  moves the slow and the fast corners in opposite directions. With M20 at 10 um, ss_cold and
+  ff_hot_low stayed about 17 points apart at any M26 width.
+- Fix: M20 at 5 um cuts that to about 13.5 points (3 um leaves a loss of about 20%, and 3 um with
+  M26 at 1 um is 14 points apart again). M26 at 1.5 um centres the spread at about +/-9%. The
+  replica M10 follows M20 to 5 um: with M10 left at 10 um the up/down mismatch mean moved by
+  +1.06%. The follower M33 read worse at -40 C at 1 um or 4 um than at 2 um.
+- Still open: the 300 ps down pulse spans -9.3% to +8.5% over the corners. A reset of SND that
+  depends less on the corner would be the next step.
+
+### Driver split across the switch rows
+
+- Symptom: on the first drawing with the dummies, the up pulses moved from about -3% to +8.5% at
+  ss_cold.
+- Cause: CMOS inverters driving the dummies put one device in each switch row, so the UP trunk grew
+  from 0.8 to 12.2 fF and the DNB trunk from 3.8 to 15.5 fF, which slowed the off-switches.
+- Fix: drivers of one device type in their own row (NMOS from DN and DNB, PMOS from UP and UPB).
+  UP is back to 1.5 fF and DNB to 5.1 fF.
+
+### Down source at 7.5/4 um (rejected)
+
+- Tried: the same area with half the length, to halve the channel charge. The down current rose
+  6% (the diode and the output see different drain voltages), which would move the locked trim
+  codes, and ss_cold_high still read -15%.
+
 ### UP latch left set after a reset at ff_hot
 
 - Symptom: the `pll` run at ff_hot, N = 30 locked within 3 us, then every 2 us or so UP stayed
@@ -548,6 +595,8 @@ that a cell was drawn.
   read 533.5 ps against 533.6 ps with a 2 ps cap and 534.0 ps with the 10 ps cap. cpkick at ff_hot_low read
   7.49 / 2.42 / 1.51 / 1.69 fC at the first four levels against 7.45 / 2.36 / 1.45 / 1.62 fC with
   a 4 ps cap, where the 20 ps cap had read 7.84 / 2.99 / 2.14 / 2.32 fC; 7 CPU-s against 35.
+  cppulse at ss_cold_high read 9.29% against 9.32% with a 4 ps cap and 9.28% with the 10 ps cap,
+  in 9 CPU-s against 73, and 8.55% against 8.48% (10 ps) at ff_hot_low.
 - The same control on a ring oscillator costs more than the cap: the model's tuning table at
   ss_cold took 61 CPU-s with trtol = 0.1 against 21 CPU-s with its 50 ps cap, and read 0.2% higher.
   The ring decks keep their caps. The loop decks cannot use it at all: ngspice sets trtol for a
