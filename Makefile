@@ -93,6 +93,7 @@ wake: all venv
 
 # CHECKS
 test: all venv
+	@echo "signoff/pending (open items, one a line):"; cat signoff/pending
 	$(VENV_PATH) python3 -m pytest -q tests
 	$(VENV_PATH) signoff run signoff/osatune.toml
 	$(VENV_PATH) signoff run signoff/core.toml
