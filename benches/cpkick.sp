@@ -14,24 +14,22 @@ vt2 TRIM2 0 {vdd*floor(trim/4)}
 
 * RESET PULSE DRIVE
 * One edge feeds both sides, so the UP and DN pulses are equal, about 420 ps at the switch gates.
-* The output stages copy the pfd's, where the true output passes a transmission gate so that it
-* switches together with the complement. The first pulse is not measured, so the measured one
+* Two inv_1 stand for the latch output, and the output stages copy the pfd's: the complement through
+* one inv_2 and the true output through two. The first pulse is not measured, so the measured one
 * follows it by 0.1 us, as in lock. The run starts from the idle operating point, so the first
 * pulse needs no lead-in.
 vps PS 0 pwl(0 0 0.02u 0 0.02005u {vdd} 0.02042u {vdd} 0.02047u 0
 + 0.12u 0 0.12005u {vdd} 0.12042u {vdd} 0.12047u 0)
 xua UPA PS VDD 0 sg13g2_inv_1
-xub UPC UPA VDD 0 sg13g2_inv_1
-xuf UPB UPC VDD 0 sg13g2_inv_2
-xmutn UPT VDD UPA 0 sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-xmutp UPT 0 UPA VDD sg13_lv_pmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-xur UP UPT VDD 0 sg13g2_inv_2
+xuq QU UPA VDD 0 sg13g2_inv_1
+xuf UPB QU VDD 0 sg13g2_inv_2
+xui UPI QU VDD 0 sg13g2_inv_2
+xur UP UPI VDD 0 sg13g2_inv_2
 xda DNA PS VDD 0 sg13g2_inv_1
-xdb DNC DNA VDD 0 sg13g2_inv_1
-xdf DNB DNC VDD 0 sg13g2_inv_2
-xmdtn DNT VDD DNA 0 sg13_lv_nmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-xmdtp DNT 0 DNA VDD sg13_lv_pmos w=0.5u l=0.13u as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-xdr DN DNT VDD 0 sg13g2_inv_2
+xdq QD DNA VDD 0 sg13g2_inv_1
+xdf DNB QD VDD 0 sg13g2_inv_2
+xdi DNI QD VDD 0 sg13g2_inv_2
+xdr DN DNI VDD 0 sg13g2_inv_2
 
 * DEVICES UNDER TEST
 xtrim VDD 0 PD IREF TRIM0 TRIM1 TRIM2 ICP itrim

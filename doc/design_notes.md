@@ -59,6 +59,95 @@ that a cell was drawn.
 - Fix: one long-channel inverter (w = 0.3 um, l = 1 um) into a nor2_1. The dlygate4sd3 also worked
   but leaked 14 nA at ff_hot.
 
+### UP latch left set after a reset at ff_hot
+
+- Symptom: the `pll` run at ff_hot, N = 30 locked within 3 us, then every 2 us or so UP stayed
+  high for about 70 ns after a reset pulse, VCTRL jumped from 0.70 to 0.95 V, and the loop
+  slipped a cycle. The run ended unsettled. A run started at the lock voltage repeated it at
+  2.2 us (UP high for 73 ns), with REF leading FB by 0.15 ns.
+- Cause: RST was a ratioed node, MRP (gated by the NAND of QU and QD) against MRN (gated by the
+  delayed NAND). It rose slowly and lost its pull-up as soon as either latch began to reset,
+  because the NAND rose then. In the failing event RST peaked at 0.89 V and fell after about
+  110 ps while QU and QD both stood near 0.55 V, and QU resolved back to set. The set pulses
+  were already over. A longer reset RC (44 and 50 um of rppd in place of 34 um) lengthened UP
+  and DN by 90 and 165 ps but left RST high for the same 108 ps. The pfd alone, driven through
+  the loop's own gates and loads, never left a latch set for any skew from -300 to +300 ps, but
+  its outputs still stood at 0.34 V when RST fell at ff_hot.
+- Fix: RST holds itself. An inverter makes RSTB from RST (sized to trip low, so the hold takes
+  over early); RSTB turns on a PMOS hold in series with two PMOS in parallel gated by QUN and
+  QDN, and cuts MRN's path through a series NMOS. RST is pulled down only by two NMOS in series
+  gated by QUN and QDN, that is when both latches have reset and both set pulses are over. The
+  kit's inv_1 as the RSTB inverter did not work: RST reached only 0.95 V and RSTB stopped at
+  0.55 V.
+- Result: the reset pulse is 362 to 543 ps over the corners (375 to 506 before), and the latch
+  outputs are below 2 mV when RST falls. The new `pfd` figure q_release_v (row pfd_release, at
+  most 0.1 V) reads 0.344 V on the old pfd at ff_hot. The ff_hot, N = 30 run from the lock
+  voltage ran 5 us with no UP or DN pulse longer than 1.2 ns after 1.5 us. The pfd has 70
+  devices in place of 62, and its power-down leakage at ff_hot rose from 74 to 84 nA.
+- Later replaced by the 50-device pfd below, which keeps the release rule (RST falls only when
+  QUN and QDN are both high) but holds RST through NR in place of the RSTB inverter and PMOS hold.
+
+### Phase detector in 50 devices
+
+- Symptom: a 10 us `pll` run cost about 17 CPU-min, and the pfd held 70 of the loop's 192 PSP
+  devices, each one evaluated at every Newton iteration.
+- Fix: the same function in 50 devices.
+  - Each side has one AOI21 in place of the clock inverter, the set nor2_1 and the latch nor2_1.
+    Its set stack (REF and XU in series) conducts while REF is high and XU, REF through a
+    long-channel inverter, has not fallen yet (12 devices by 8).
+  - NR is a NAND of QU and QD with RST as a third, parallel input, so it stays low while RST is
+    high and MRP holds RST. MCU and MCD still release RST only when QUN and QDN are both high, and
+    are 4 um each to outweigh MRP. The RSTB inverter, MRS and the three hold PMOS are gone
+    (14 devices by 10).
+  - UPB is QU through one inv_2 and UP is QU through two, the same for DNB and DN (20 devices by
+    12). The transmission gates are gone.
+- Result: reset pulse 359 to 511 ps over the seven corners, skew 2 to 5 ps, latch outputs below
+  2.4 mV when RST falls, outputs below 0.05 mV in power-down. The pfd's share of the power-down
+  current at ff_hot fell from 84 to 69 nA. An offset sweep of -1 to +1 ns in 25 ps steps and a
+  run with REF and FB 2.5% apart in frequency, at all seven corners, left no latch set and no
+  pulse without its edge.
+- A 2 us loop run at ff_hot, N = 30, both versions at the same time on the same machine: 72,600
+  accepted points and 259,500 iterations for either, matrix load 186 s against 204 s, analysis
+  204 s against 225 s (9.5% less). VCTRL at 2 us agreed within 0.03 mV.
+- The schematic is typed out by `xschem/pfd_sch.py`, committed beside it. `cpkick` drives the
+  pump through the same output stages.
+
+### Set window too short from a long-channel NMOS
+
+- Symptom: with XU from an inverter of 0.3/1 um, as the old set-pulse inverter, the set window
+  was 62 to 93 ps and the latch did not set at ss_cold.
+- Cause: the old window was timed by the long PMOS pulling up, the new one by the long NMOS
+  pulling down, which is about three times stronger.
+- Fix: an NMOS 2.5 um long. With 1.5 um QU had reached only 0.29 V when the window closed at
+  ss_cold, with 2.5 um it reaches 0.85 V. The window is about 210 to 380 ps. At ff_hot it ends
+  about when RST rises, which the hold covers (RST is 18 ps longer there).
+
+### Output skew with one inverter a side
+
+- Symptom: UP taken from UPB through a second inv_2 put 80 ps between UPB and DN at tt. With an
+  inv_1 ahead of the UP and DN drivers the skew was 33 ps at tt and 50.7 ps at ss_cold.
+- Fix: an inv_2 as that first stage. Both paths then start on the same slow QU edge (the nor3_2
+  rising into about 13 um of gates) and the skew is 2 to 5 ps at every corner.
+- UP from QUN was not used. QUN falls on every set pulse, in power-down too, and ahead of QU by
+  the nor3_2 delay (94 to 154 ps in the old pfd), so it would cost pfd_pd_hold and pfd_skew.
+
+### Release pair too weak against the reset pull-up
+
+- Symptom: the first cut of the new reset path, with the release pair at 1 um as before, started
+  with RST at 0.95 V and drew 208 uA at tt and ff_hot, and no pulse was measured.
+- Cause: with RST feeding NR, the operating point has a second solution with RST high, where MRP
+  (2 um) holds RST against the release pair.
+- Fix: MCU and MCD of 4 um each. The only operating point is then RST low.
+- Without its series device, MRN sets the pulse alone: 2.7 um gave 311 to 474 ps, 3.5 um 359 to
+  513 ps (kept) and 4.5 um 417 to 561 ps over tt, ss_cold and ff_hot.
+
+### Blind time after a reset
+
+- The release now fights MRP until NR rises, so RST falls more slowly. With UP set 10 ns ahead
+  and FB closing it, a second REF edge is caught from 0.70 ns after FB at ff_hot to 1.30 ns at
+  ss_cold, against 0.65 to 1.20 ns for the old pfd. An earlier edge is lost. That happens only
+  with a phase error near a whole reference period, during acquisition.
+
 ## Pump and trim
 
 ### Trim mirror ratio moved with process
@@ -189,32 +278,6 @@ that a cell was drawn.
 - Tried: the same area with half the length, to halve the channel charge. The down current rose
   6% (the diode and the output see different drain voltages), which would move the locked trim
   codes, and ss_cold_high still read -15%.
-
-### UP latch left set after a reset at ff_hot
-
-- Symptom: the `pll` run at ff_hot, N = 30 locked within 3 us, then every 2 us or so UP stayed
-  high for about 70 ns after a reset pulse, VCTRL jumped from 0.70 to 0.95 V, and the loop
-  slipped a cycle. The run ended unsettled. A run started at the lock voltage repeated it at
-  2.2 us (UP high for 73 ns), with REF leading FB by 0.15 ns.
-- Cause: RST was a ratioed node, MRP (gated by the NAND of QU and QD) against MRN (gated by the
-  delayed NAND). It rose slowly and lost its pull-up as soon as either latch began to reset,
-  because the NAND rose then. In the failing event RST peaked at 0.89 V and fell after about
-  110 ps while QU and QD both stood near 0.55 V, and QU resolved back to set. The set pulses
-  were already over. A longer reset RC (44 and 50 um of rppd in place of 34 um) lengthened UP
-  and DN by 90 and 165 ps but left RST high for the same 108 ps. The pfd alone, driven through
-  the loop's own gates and loads, never left a latch set for any skew from -300 to +300 ps, but
-  its outputs still stood at 0.34 V when RST fell at ff_hot.
-- Fix: RST holds itself. An inverter makes RSTB from RST (sized to trip low, so the hold takes
-  over early); RSTB turns on a PMOS hold in series with two PMOS in parallel gated by QUN and
-  QDN, and cuts MRN's path through a series NMOS. RST is pulled down only by two NMOS in series
-  gated by QUN and QDN, that is when both latches have reset and both set pulses are over. The
-  kit's inv_1 as the RSTB inverter did not work: RST reached only 0.95 V and RSTB stopped at
-  0.55 V.
-- Result: the reset pulse is 362 to 543 ps over the corners (375 to 506 before), and the latch
-  outputs are below 2 mV when RST falls. The new `pfd` figure q_release_v (row pfd_release, at
-  most 0.1 V) reads 0.344 V on the old pfd at ff_hot. The ff_hot, N = 30 run from the lock
-  voltage ran 5 us with no UP or DN pulse longer than 1.2 ns after 1.5 us. The pfd has 70
-  devices in place of 62, and its power-down leakage at ff_hot rose from 74 to 84 nA.
 
 ## Oscillator and filter
 
