@@ -30,8 +30,9 @@ cupb UPB 0 20f
 cdn DN 0 20f
 cdnb DNB 0 20f
 
-.option method=gear reltol=1e-4
-.tran 2p 200n 0 10p
+* The step follows the truncation error at a tenth of the default tolerance, with no fixed cap.
+.option method=gear reltol=1e-4 trtol=0.1
+.tran 1n 200n 0 1n
 
 * CASE A: RESET PULSE AND SKEW
 .meas tran w_up_a trig v(UP) val={vdd/2} rise=1 td=135n targ v(UP) val={vdd/2} fall=1 td=135n

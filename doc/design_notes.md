@@ -659,7 +659,9 @@ that a cell was drawn.
   7.49 / 2.42 / 1.51 / 1.69 fC at the first four levels against 7.45 / 2.36 / 1.45 / 1.62 fC with
   a 4 ps cap, where the 20 ps cap had read 7.84 / 2.99 / 2.14 / 2.32 fC; 7 CPU-s against 35.
   cppulse at ss_cold_high read 9.29% against 9.32% with a 4 ps cap and 9.28% with the 10 ps cap,
-  in 9 CPU-s against 73, and 8.55% against 8.48% (10 ps) at ff_hot_low.
+  in 9 CPU-s against 73, and 8.55% against 8.48% (10 ps) at ff_hot_low. The `pfd` bench read
+  reset pulses within 0.6 ps and skews within 0.5 ps of its 10 ps cap at ff_hot and ss_cold, in
+  7 CPU-s against about 15.
 - The same control on a ring oscillator costs more than the cap: the model's tuning table at
   ss_cold took 61 CPU-s with trtol = 0.1 against 21 CPU-s with its 50 ps cap, and read 0.2% higher.
   The ring decks keep their caps. The loop decks cannot use it at all: ngspice sets trtol for a
