@@ -25,21 +25,22 @@ xfb30 FBO30 FB30 VDD 0 sg13g2_buf_1
 
 .option method=gear
 .save v(ckd) v(fbo3) v(fbo30)
-* The last edge measured comes about 122 clocks in, near 229 ns at ss_cold (534 MHz). A ring
-* slower than about 440 MHz leaves it outside the run, and the ratios then fail to print.
-.tran 50p 0.28u
+* The dividers leave reset about 30 clocks in. The last edge measured comes about 62 clocks after
+* that, near 130 ns at ss_cold (534 MHz). A ring slower than about 420 MHz leaves it outside the
+* run, and the ratios then fail to print.
+.tran 50p 0.17u
 
 * RATIOS
-* Clock and divider edges are taken over the same 60 clocks, so a slow drift of the oscillator after its
-* start cancels. One clock dropped in that stretch reads 1.7%.
-.meas tran tck1 when v(ckd)={vdd/2} rise=30
-.meas tran tck2 when v(ckd)={vdd/2} rise=90
-.meas tran f_clk_mhz param='60 / (tck2 - tck1) / 1e6'
-.meas tran t3a when v(fbo3)={vdd/2} rise=10
-.meas tran t3b when v(fbo3)={vdd/2} rise=30
+* Clock and divider edges are taken over the same 30 clocks, so a slow drift of the oscillator after
+* its start cancels. One clock dropped in that stretch reads 3.3%.
+.meas tran tck1 when v(ckd)={vdd/2} rise=32
+.meas tran tck2 when v(ckd)={vdd/2} rise=62
+.meas tran f_clk_mhz param='30 / (tck2 - tck1) / 1e6'
+.meas tran t3a when v(fbo3)={vdd/2} rise=2
+.meas tran t3b when v(fbo3)={vdd/2} rise=12
 .meas tran t30a when v(fbo30)={vdd/2} rise=1
-.meas tran t30b when v(fbo30)={vdd/2} rise=3
-.meas tran ratio3 param='(t3b - t3a) / 20 * f_clk_mhz * 1e6'
-.meas tran ratio30 param='(t30b - t30a) / 2 * f_clk_mhz * 1e6'
+.meas tran t30b when v(fbo30)={vdd/2} rise=2
+.meas tran ratio3 param='(t3b - t3a) / 10 * f_clk_mhz * 1e6'
+.meas tran ratio30 param='(t30b - t30a) * f_clk_mhz * 1e6'
 .meas tran ratio_err_pct param='100 * max(abs(ratio3 / 3 - 1), abs(ratio30 / 30 - 1))'
 .end

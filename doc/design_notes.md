@@ -679,6 +679,10 @@ that a cell was drawn.
 - The vco bench's lock-voltage search stops once a run reads within 1 MHz of its target, in place
   of always taking four steps. At ss_cold the gains read 423.9 / 425.1 MHz/V against 423.7 /
   425.2, the 300 MHz lock voltage 0.6511 V against 0.6519 V, in 85 CPU-s against 106.
+- divspeed counts 30 clocks in place of 60 (N = 30 over one period, N = 3 over ten), and its run
+  ends at 0.17 us in place of 0.28 us. One clock dropped still reads 3.3% against the 0.5% limit.
+  The ratio errors read 0.022 / 0.0014 / 0.045% at tt / ss_cold / ff_hot, in 119 / 211 / 158
+  CPU-s against about 180 / 330 / 235.
 - The trim and power benches' vco staircase starts at the top of the control window in place of
   the supply, since every lock voltage lies inside the window: 24 steps in place of 32 over the
   three supplies. The trim bench printed the same lock voltages, errors and codes at tt and
