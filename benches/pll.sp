@@ -30,9 +30,9 @@ ctree CLKOUT 0 200f
 .control
 save v(clkout) v(pd) v(xdut.vctrl) i(vdd)
 * The d_cosim divider makes ngspice lower trtol to 1 for the whole circuit. xtrtol keeps the
-* default of 7, and the step cap of 30 ps holds period_pp within 0.05 points of a 20 ps run.
+* default of 7, and the step cap of 35 ps holds period_pp within 0.1 points of a 20 ps run at trtol 1.
 set xtrtol=7
-tran 20p 10u 0 30p
+tran 20p 10u 0 35p
 set filetype=binary
 write pll.raw v(clkout) v(pd) v(xdut.vctrl) i(vdd)
 meas tran vctrl_end_v avg v(xdut.vctrl) from=9u to=10u

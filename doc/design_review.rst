@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan and the specification
-followed. A third review covers the changes that the first cut made to the plan. Each finding is
-kept here with the run or test that covers it. The state column says what that run shows today
-on the schematic; rows still open are on the pending list that CI prints.
+followed. A third review covers the changes that the first cut made to the plan, and later ones
+cover the model and flow and the second pass over the blocks. Each finding is kept here with the
+run or test that covers it. The state column says what that run shows in the last CI run. A row
+marked open names a limitation on which no row fails; a figure that misses its limit would be on
+the pending list that CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -276,12 +278,13 @@ read as sources, with the logs of their first runs. No simulation was made for t
      - ``flow`` setup_slack_ns
      - met, 1.30 ns
    * - M-3
-     - The model has no cycle slip and leaves out the slow V-to-I below the window, the idle
-       leakage at the low edge and the reset kick, so it settles up to 12% fast.
+     - The model's tuning table stopped at the top of the control window, so it missed the
+       wake-up kick to about 1.05 V and the cycle slip after it, and settled up to 12% fast.
      - medium
-     - None yet; the goal of 20% holds.
+     - The table reaches the supply (three more levels). The model now follows the transistors'
+       frequency within 2% from 0.3 us on, the slip included.
      - goal ``model_settle_error_pct``
-     - met, 12.3% at tt, N = 24
+     - met, 3.6% at tt, N = 24
    * - M-4
      - The wake-up is a measured current profile, not the single delay that the plan names,
        because the boost makes both currents several times too large at first.
@@ -301,7 +304,77 @@ read as sources, with the logs of their first runs. No simulation was made for t
      - The model bench measures every block again for each row it serves (nine runs of 90 to
        100 CPU-s), which adds about 15 CPU-min to CI, and its fault reruns six of them.
      - medium
-     - None yet; benches share no results. See R4-5.
+     - The pulse and pfd runs step by truncation error in place of a 10 ps cap, and the Icarus
+       loop runs at the bench's own N only: 38 to 57 CPU-s a run. The benches still share no
+       results.
      - CI time in the README
-     - open
+     - closed
 
+Review of the second pass
+-------------------------
+
+The changes after the model and the flow were read as sources and diffs, with the runs that
+made their design notes: the 50-device pfd, the pump's charge dummies and narrower source switch,
+the routed divider netlist in the transistor benches, and the step control of the pulse benches.
+No simulation was made for this review beyond those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - S-1
+     - The 50-device pfd releases its reset line more slowly, so a second REF edge that comes
+       within 0.70 ns (ff_hot) to 1.30 ns (ss_cold) of the FB edge closing a long UP pulse is
+       lost (0.65 to 1.20 ns before). This happens only with a phase error near a whole reference
+       period, during acquisition, and costs a cycle there.
+     - low
+     - Accepted: acquisition already slips cycles after the wake-up kick, and settle holds at
+       every corner.
+     - ``pll`` settle at every corner, N = 20 and 30
+     - met, 1.84 to 4.33 us
+   * - S-2
+     - The drivers of the pump's charge dummies leak in power-down: SNX is held at VSS through
+       M32 while M33 is off, and SPX at VDD through M36 while M35 is off, about 70 nA at ff_hot.
+     - low
+     - None: pd_current keeps its margin. Gating both drivers with PD would remove it.
+     - ``pdcurrent`` at ff_hot
+     - met, 0.668 uA
+   * - S-3
+     - The 300 ps down pulse still spreads from -9.3% (ss_cold_high) to +8.5% (ff_hot_low)
+       over the corners, because the charge that M20 and M26 trade on SND depends on the corner.
+       A small shift in either direction at another crossing would miss pump_pulse.
+     - medium
+     - None yet; the row holds at all seven corners. A reset of SND that depends less on the
+       corner is the next step (design notes).
+     - ``cppulse`` in ``signoff/osatune.toml``, ``signoff/core.toml`` and ``signoff/crossings.toml``
+     - met, 9.3% at ss_cold_high, 8.5% at ff_hot_low
+   * - S-4
+     - The power, power-down and divider-speed benches simulate the routed cells of the divider
+       but not its routed wires, so its switching power and speed leave out the SPEF loads.
+     - low
+     - None: the wires are timed by the flow with their SPEF (setup slack 1.3 ns at 350 MHz), and
+       the divider's share of the power at 250 MHz is small.
+     - ``flow``; ``power``
+     - open
+   * - S-5
+     - The pulse benches now step by truncation error (trtol 0.1, no fixed cap). A bench that
+       integrated a sampled current on a coarse grid would read the pulse charge wrongly, and no
+       run in CI compares against a fine cap.
+     - low
+     - Each bench was compared with a 4 ps cap once (design notes). cppulse and the model
+       integrate the charge in the circuit; cpkick read within 0.07 fC of the 4 ps cap.
+     - design notes, step caps and search lengths
+     - closed
+   * - S-6
+     - The pfd schematic is typed out by ``xschem/pfd_sch.py``, so an edit made in xschem alone
+       would be lost when the script runs again.
+     - low
+     - The schematic carries a text saying so, and the script is committed beside it.
+     - review of the source
+     - closed

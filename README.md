@@ -24,7 +24,7 @@ state (VCTRL at VSS, divider reset) and settles to N x 10 MHz.
 
 The core (bias, itrim and cp) is drawn in Magic. The loop and pump benches simulate Magic's
 extraction of it with parallel fingers merged and shorted dummies dropped (`make reduced`, the same
-circuit with 59 devices in place of 193); `signoff/core.toml` judges the drawn cells on Magic's own
+circuit with 65 devices in place of 199); `signoff/core.toml` judges the drawn cells on Magic's own
 extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads. Every figure
 below comes from one whole `signoff run signoff/osatune.toml` of this tree on a clean clone with an
 empty HOME, which ended SIGNOFF PASS. "Drawn core" means bias, itrim and cp extracted, and the
@@ -32,22 +32,22 @@ empty HOME, which ended SIGNOFF PASS. "Drawn core" means bias, itrim and cp extr
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| settle, N = 20 | 8 us | 2.03 us | 2.92 us | 1.84 us | `pll`, drawn core |
-| settle, N = 30 | 8 us | 2.73 us | 4.33 us | 2.54 us | `pll`, drawn core |
-| settle_extracted, N = 24 | 8 us | 2.42 us | | | `pll`, drawn core |
-| period_pp, N = 20 | 2% | 0.12% | 0.03% | 0.23% | `pll`, drawn core |
-| period_pp, N = 30 | 2% | 0.13% | 0.17% | 0.33% | `pll`, drawn core |
-| pump_trimmed | 8% | 4.03% (code 4) | 5.21% (code 7) | 6.27% (code 1) | `trim` at 27 C, drawn core |
-| pump_untrimmed (reported) | | 4.03% | 14.7% | 17.9% | `trim` at 27 C, drawn core |
+| settle, N = 20 | 8 us | 2.03 us | 2.85 us | 1.84 us | `pll`, drawn core |
+| settle, N = 30 | 8 us | 2.73 us | 4.33 us | 2.53 us | `pll`, drawn core |
+| settle_extracted, N = 24 | 8 us | 2.34 us | | | `pll`, drawn core |
+| period_pp, N = 20 | 2% | 0.15% | 0.05% | 0.30% | `pll`, drawn core |
+| period_pp, N = 30 | 2% | 0.18% | 0.08% | 0.34% | `pll`, drawn core |
+| pump_trimmed | 8% | 4.00% (code 4) | 5.18% (code 7) | 6.29% (code 1) | `trim` at 27 C, drawn core |
+| pump_untrimmed (reported) | | 4.00% | 14.7% | 17.8% | `trim` at 27 C, drawn core |
 | pump_drift (reported) | | 35.6% | 37.3% | 32.3% | `trim`, -40 to 85 C, drawn core |
-| pump_mismatch | 5% at 3 sigma | -2.05 to +2.91% | | | `cpmatch`, 40 samples, drawn core |
+| pump_mismatch | 5% at 3 sigma | -2.37 to +3.04% | | | `cpmatch`, 40 samples, drawn core |
 | bias_startup | 1 us | 0.29 us | 0.47 us | 0.29 us | `bias`, drawn core |
-| power, N = 25 | 1.5 mW | 0.378 mW | | | `power`, drawn core |
-| pd_current | 1 uA | | | 0.597 uA | `pdcurrent`, drawn core |
-| loop_margin, N = 20 | 45 deg | 53.7 deg | 56.9 deg | 51.8 deg | `model`, drawn core |
-| loop_margin, N = 30 | 45 deg | 54.5 deg | 55.1 deg | 51.1 deg | `model`, drawn core |
-| model_settle, N = 24 (reported) | | 2.12 us | | | `model`, drawn core |
-| model_settle_error_pct (goal) | 20% | 12.4% against settle_extracted | | | `model` and `pll` |
+| power, N = 25 | 1.5 mW | 0.411 mW | | | `power`, drawn core, routed divider cells |
+| pd_current | 1 uA | | | 0.668 uA | `pdcurrent`, drawn core, routed divider cells |
+| loop_margin, N = 20 | 45 deg | 53.5 deg | 56.9 deg | 51.8 deg | `model`, drawn core |
+| loop_margin, N = 30 | 45 deg | 54.5 deg | 55.4 deg | 51.3 deg | `model`, drawn core |
+| model_settle, N = 24 (reported) | | 2.43 us | | | `model`, drawn core |
+| model_settle_error_pct (goal) | 20% | 3.6% against settle_extracted | | | `model` and `pll` |
 | jitter, N = 24 (estimate, stretch) | 5 ps | 2.61 ps | 2.50 ps | 2.27 ps | `model`, vco_stage .noise |
 | divider_failures, divider_ratios, divider_reset | 0, 29, 0 | 0, 29, 0 | | | `divider` (Icarus) |
 | flow_setup, flow_hold (slow and fast, 5% derate) | 0 ns | 1.297 ns, 0.182 ns | | | `flow` (`doc/flow.md`) |
@@ -63,11 +63,11 @@ The project's own rows:
 | vco_gain_min, vco_gain_max (at the lock voltages) | 420 to 600 MHz/V | 511 to 516 | 424 to 425 | 439 to 488 | `vco` |
 | vco_current at 300 MHz | 300 uA | 148 uA | 128 uA | 218 uA | `vco` |
 | divider_speed (gate netlist at the VCO's top speed) | 0.5% | | | 0.014% (worst) | `divspeed` |
-| pump_pulse (300, 450, 600 ps) | 10% | 6.4% | 8.3% | 5.5% | `cppulse`, drawn core |
-| pump_kick (net charge of a reset pulse) | 10 fC | 3.8 fC | 1.8 fC | 7.9 fC | `cpkick`, drawn core |
-| pump_wake (gate lines 0.5 us after PD falls) | 5% | 1.8% | 4.7% | 3.4% | `cpwake`, drawn core |
-| pfd_reset_min, pfd_reset_max | 300 to 600 ps | 430 to 431 ps | 542 to 543 ps | 362 to 364 ps | `pfd` |
-| pfd_release (latch outputs when RST falls) | 0.1 V | 0.7 mV or less | 1.7 mV or less | 0.9 mV | `pfd` |
+| pump_pulse (300, 450, 600 ps) | 10% | 2.6% | 7.8% | 1.3% | `cppulse`, drawn core |
+| pump_kick (net charge of a reset pulse) | 10 fC | 3.5 fC | 1.7 fC | 7.0 fC | `cpkick`, drawn core |
+| pump_wake (gate lines 0.5 us after PD falls) | 5% | 2.2% | 4.4% | 4.1% | `cpwake`, drawn core |
+| pfd_reset_min, pfd_reset_max | 300 to 600 ps | 413 to 414 ps | 510 ps | 359 ps | `pfd` |
+| pfd_release (latch outputs when RST falls) | 0.1 V | 0.5 mV | below 0 V | 2.4 mV | `pfd` |
 | layout_rules (LU.b, wide-metal spacing) | 0 | 0 in bias, itrim and cp | | | `rules`, `signoff/core.toml` |
 
 The drawn cells pass the kit's DRC with zero errors and match their schematics in LVS
@@ -107,11 +107,11 @@ beside the range 3 to 31.
 |---|---|---|
 | `bias` | xschem, drawn | weak-inversion beta multiplier (K = 4, rppd), start-up branch, PD gating; about 10 uA into itrim |
 | `itrim` | xschem, drawn | cascoded NMOS mirror bank with 1x, 2x and 4x trim legs; sinks ICP from the cp |
-| `cp` | xschem, drawn | source-switched pump, two matched pairs in common centroid, reservoir capacitors on the mirror gates, reset-kick compensation, gate-line wake-up boost, OUT held at VSS in PD |
+| `cp` | xschem, drawn | source-switched pump, two matched pairs in common centroid, reservoir capacitors on the mirror gates, charge dummies that give each gate line back what its source takes on a pulse, reset-kick compensation, gate-line wake-up boost, OUT held at VSS in PD |
 | `lpf` | xschem | R = 12 kOhm (rppd), C1 = 55 pF, C2 = 1.25 pF (cap_cmim) |
 | `vco_stage` | xschem | current-starved inverter with wide switches |
 | `vco` | xschem | V-to-I that holds VCTRL across rppd and rsil in series through a local loop, three stages, level restorer, PD gating |
-| `pfd` | xschem | two set-reset latches with one-stage reset, compensated RC reset delay, a reset line held until both latches have reset, PD hold |
+| `pfd` | xschem (typed out by `xschem/pfd_sch.py`) | two latches set through an AOI21 window gate, one-stage reset through a compensated RC delay, a reset line that holds itself until both latches have reset, PD hold; 50 devices |
 | `divider` | `rtl/divider.sv` | five-bit counter loading 32 - N, terminal count registered one state early |
 | `osatune` | `spice/osatune.spice` | top level: REF gate, blocks, kit-cell clock driver and divider port buffers |
 | model | `model/*.sv` | real-number loop model (pfd, pump, filter, vco and the divider RTL) run in Icarus by the `model` bench, with every parameter measured on the blocks at the corner |

@@ -21,31 +21,29 @@ bench picks its own code at each corner, so its error is that of the code it pic
 |---|---|---|---|---|---|
 | bias_startup | 1 us | 0.232 us | 0.407 us | 0.322 us | 0.262 us |
 | iref (27 C) | 8.7 to 11.3 uA | 8.92 uA | 11.10 uA | 10.85 uA | 9.12 uA |
-| pump_trimmed (code picked) | 8% | | | 7.84% (2) | 4.57% (5) |
-| pump_pulse | 10% | **10.49%** | 8.43% | 7.12% | 7.14% |
-| pump_kick | 10 fC | 1.49 fC | 7.84 fC | 7.25 fC | 1.73 fC |
+| pump_trimmed (code picked) | 8% | | | 7.86% (2) | 4.57% (5) |
+| pump_pulse | 10% | 9.29% | 8.55% | 4.01% | 6.31% |
+| pump_kick | 10 fC | 1.19 fC | 7.04 fC | 6.93 fC | 1.22 fC |
 | vco_low | 180 MHz | 138.0 MHz | 143.2 MHz | 170.8 MHz | 107.5 MHz |
 | vco_high | 330 MHz | 478.7 MHz | 423.8 MHz | 484.4 MHz | 397.3 MHz |
 | vco_gain_min | 420 MHz/V | 453 MHz/V | 563 MHz/V | 513 MHz/V | 441 MHz/V |
 | vco_gain_max | 600 MHz/V | 462 MHz/V | 586 MHz/V | 541 MHz/V | 496 MHz/V |
-| pfd_reset_min | 300 ps | 436 ps | 407 ps | 436 ps | 427 ps |
-| pfd_reset_max | 600 ps | 437 ps | 408 ps | 437 ps | 429 ps |
+| pfd_reset_min | 300 ps | 415 ps | 402 ps | 415 ps | 419 ps |
+| pfd_reset_max | 600 ps | 416 ps | 403 ps | 415 ps | 420 ps |
 | pfd_release | 0.1 V | 0 V | 0 V | 0 V | 0 V |
 
 The pfd_release figures are within 2 mV of zero at every crossing.
 
-The one failure, in bold above, is listed in `signoff/pending`:
+Every row is met at every crossing. pump_pulse failed at ss_cold_high (10.49%, the 300 ps down
+pulse short of I x t) until the pump got a charge dummy on each gate line and a narrower down
+source switch (design notes, gate lines drawn down by every pulse). It now holds with 0.7 points
+to spare there and 1.5 points at ff_hot_low, where the same pulse runs long.
 
-- At ss_cold_high (ss, -40 C, 1.32 V) the 300 ps down pulse delivers 10.5% less charge than
-  I x t. The same case read 5.6% before the bench integrated the pulse charge in the circuit,
-  and 10.5% again with a 4 ps step, so the earlier pass was numerical (design notes, pulse
-  charge). No change to the pump has been tried for it yet.
-
-Two earlier failures are mended. The vco gain rose as the supply fell and with the low rppd
+Two earlier failures of the vco are mended as well. The vco gain rose as the supply fell and with the low rppd
 corner (678 MHz/V at ff_hot_low, 608 MHz/V and 181.3 MHz at 0.30 V at ss_res_bcs). Wider ring
 switches and a V-to-I resistor of rppd and rsil in series now hold 441 to 586 MHz/V at the
 crossings (design notes, gain at the crossings).
 
 The trim bench's pick moves to codes 2 and 5 at the rppd crossings, so a die whose rppd and mos
 corners part company still finds a code inside the range. At ss_res_bcs the error with code 2 is
-7.84%, close to the 8% of pump_trimmed.
+7.86%, close to the 8% of pump_trimmed.

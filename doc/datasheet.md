@@ -74,22 +74,22 @@ Netlist column says what it simulated:
 |---|---|---|---|---|---|---|---|
 | period_pp | N = 20, last 1 us of a 10 us run | 0.03% | 0.12% | 0.23% | at most 2% | `pll` | extracted |
 | period_pp | N = 30 | 0.13% | 0.13% | 0.33% | at most 2% | `pll` | extracted |
-| power | N = 25, 1 us from lock, divider as transistors | | 0.378 mW | | at most 1.5 mW | `power` | extracted, gates |
-| loop_margin | N = 20 | 51.8 deg | 53.7 deg | 56.9 deg | at least 45 deg | `model` | model |
-| loop_margin | N = 30 | 51.1 deg | 54.5 deg | 55.1 deg | at least 45 deg | `model` | model |
+| power | N = 25, 1 us from lock, divider as transistors | | 0.411 mW | | at most 1.5 mW | `power` | extracted, gates |
+| loop_margin | N = 20 | 51.8 deg | 53.5 deg | 56.9 deg | at least 45 deg | `model` | model |
+| loop_margin | N = 30 | 51.3 deg | 54.5 deg | 55.4 deg | at least 45 deg | `model` | model |
 | jitter (estimate) | N = 24, rms period, from the ring stage's .noise | 2.27 ps | 2.61 ps | 2.61 ps | at most 5 ps (stretch) | `model` | model |
 | vco_low | VCTRL = 0.30 V | 106 MHz | 136 MHz | 156 MHz | at most 180 MHz | `vco` | schematic |
 | vco_high | VCTRL = VDD - 0.30 V | 357 MHz | 456 MHz | 471 MHz | at least 330 MHz | `vco` | schematic |
 | vco_gain_min | lower gain at the 200 and 300 MHz lock voltages | 424 MHz/V | 511 MHz/V | 511 MHz/V | at least 420 MHz/V | `vco` | schematic |
 | vco_gain_max | higher gain at the 200 and 300 MHz lock voltages | 425 MHz/V | 516 MHz/V | 516 MHz/V | at most 600 MHz/V | `vco` | schematic |
 | vco_current | vco and level restorer at 300 MHz | 128 uA | 148 uA | 218 uA | at most 300 uA | `vco` | schematic |
-| pfd_reset_min | shortest UP or DN pulse, REF and FB together | 362 ps | 430 ps | 542 ps | at least 300 ps | `pfd` | schematic |
-| pfd_reset_max | longest UP or DN pulse, REF and FB together | 364 ps | 431 ps | 543 ps | at most 600 ps | `pfd` | schematic |
-| pfd_release | higher latch output when the reset line is released | -1.7 mV | -0.7 mV | 0.9 mV | at most 0.1 V | `pfd` | schematic |
-| pfd_skew | UPB falling to DN rising, REF and FB together | 3.6 ps | 4.1 ps | 7.0 ps | at most 50 ps | `pfd` | schematic |
-| pump_pulse | 300, 450 and 600 ps pulses against I x t, worst of six | 5.5% | 6.4% | 8.3% | at most 10% | `cppulse` | extracted |
-| pump_kick | net charge of one reset pulse on OUT, control window | 1.8 fC | 3.8 fC | 7.9 fC | at most 10 fC | `cpkick` | extracted |
-| pump_mismatch | up against down at the mid lock voltage, 40 samples, mean -/+ 3 sigma | -2.05% | | +2.91% | within 5% | `cpmatch` | extracted |
+| pfd_reset_min | shortest UP or DN pulse, REF and FB together | 359 ps | 413 ps | 510 ps | at least 300 ps | `pfd` | schematic |
+| pfd_reset_max | longest UP or DN pulse, REF and FB together | 359 ps | 414 ps | 510 ps | at most 600 ps | `pfd` | schematic |
+| pfd_release | higher latch output when the reset line is released | -0.6 mV | 0.5 mV | 2.4 mV | at most 0.1 V | `pfd` | schematic |
+| pfd_skew | UPB falling to DN rising, REF and FB together | 3.0 ps | 3.0 ps | 4.8 ps | at most 50 ps | `pfd` | schematic |
+| pump_pulse | 300, 450 and 600 ps pulses against I x t, worst of six | 1.3% | 2.6% | 7.8% | at most 10% | `cppulse` | extracted |
+| pump_kick | net charge of one reset pulse on OUT, control window | 1.7 fC | 3.5 fC | 7.0 fC | at most 10 fC | `cpkick` | extracted |
+| pump_mismatch | up against down at the mid lock voltage, 40 samples, mean -/+ 3 sigma | -2.37% | | +3.04% | within 5% | `cpmatch` | extracted |
 | iref | steady, into the itrim input diode, 27 C | 8.74 uA | 9.94 uA | 11.28 uA | 8.7 to 11.3 uA | `iref` | extracted |
 | divider_failures | N = 3 to 31 | | 0 | | 0 | `divider` | RTL |
 | divider_ratios | ratios checked | | 29 | | at least 29 | `divider` | RTL |
@@ -117,10 +117,10 @@ vco's 471 MHz at the top of the control window.
 | settle | N = 20, to 1% of N x 10 MHz after PD falls | 1.84 us | 2.03 us | 2.92 us | at most 8 us | `pll` | extracted |
 | settle | N = 30 | 2.54 us | 2.73 us | 4.33 us | at most 8 us | `pll` | extracted |
 | settle_extracted | N = 24, tt | | 2.42 us | | at most 8 us | `pll` | extracted |
-| model_settle | N = 24, tt | | 2.12 us | | reported | `model` | model |
-| model_settle_error_pct | model_settle against settle_extracted | | 12.4% | | at most 20% | goal | model, extracted |
+| model_settle | N = 24, tt | | 2.43 us | | reported | `model` | model |
+| model_settle_error_pct | model_settle against settle_extracted | | 3.6% | | at most 20% | goal | model, extracted |
 | bias_startup | reference to 90% of its current, worst of every start | 0.29 us | 0.29 us | 0.47 us | at most 1 us | `bias` | extracted |
-| pump_wake | ICP and VBN 0.5 us after PD falls, against their final level | 1.8% | 1.8% | 4.7% | at most 5% | `cpwake` | extracted |
+| pump_wake | ICP and VBN 0.5 us after PD falls, against their final level | 2.2% | 2.2% | 4.4% | at most 5% | `cpwake` | extracted |
 | divider_reset | output bits unknown after reset | | 0 | | 0 | `divider` | RTL |
 
 Settling is judged on the mean frequency of every window of N output periods. The slowest case
@@ -130,12 +130,12 @@ is ss_cold at N = 30, where the loop overshoots to about 325 MHz before it settl
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| pump_trimmed | error from 20 uA with the picked code, 27 C, every supply and lock voltage | 4.03% (code 4) | 4.03% (code 4) | 6.27% (code 1) | at most 8% | `trim` | extracted |
-| pump_untrimmed | error from 20 uA at the mid code (4), 27 C | 4.03% | 4.03% | 17.9% | reported | `trim` | extracted |
+| pump_trimmed | error from 20 uA with the picked code, 27 C, every supply and lock voltage | 4.00% (code 4) | 4.00% (code 4) | 6.29% (code 1) | at most 8% | `trim` | extracted |
+| pump_untrimmed | error from 20 uA at the mid code (4), 27 C | 4.00% | 4.00% | 17.8% | reported | `trim` | extracted |
 | pump_drift | trimmed current change from -40 to 85 C | 32.3% | 35.6% | 37.3% | reported | `trim` | extracted |
 
 The trim bench picks codes 4, 7 and 1 at tt, ss_cold and ff_hot. The error at ss_cold (code 7)
-is 5.21% with the top code, so a die slower than ss has no code left to raise its current.
+is 5.18% with the top code, so a die slower than ss has no code left to raise its current.
 The trimmed current follows the reference's T/R and rises by about a third from -40 to 85 C.
 The loop rows above are simulated with the pump current of each corner's own temperature.
 
@@ -143,8 +143,8 @@ The loop rows above are simulated with the pump current of each corner's own tem
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| pd_current | supply current, divider included, ff_hot | | | 0.597 uA | at most 1 uA | `pdcurrent` | extracted, gates |
-| pfd_pd_hold | highest UP or DN while REF and FB toggle | 0.02 mV | 0.04 mV | 0.06 mV | at most 0.1 V | `pfd` | schematic |
+| pd_current | supply current, divider included, ff_hot | | | 0.668 uA | at most 1 uA | `pdcurrent` | extracted, gates |
+| pfd_pd_hold | highest UP or DN while REF and FB toggle | 0.03 mV | 0.05 mV | 0.05 mV | at most 0.1 V | `pfd` | schematic |
 
 Power-down current is given at ff_hot alone, as the specification gives it. In power-down
 CLKOUT is low and VCTRL is held at VSS.
@@ -180,27 +180,28 @@ grey band is 20 uA within 8%.
 ![The model against the transistors, tt, N = 24](plots/model.png)
 
 Wake-up at tt, N = 24 from the real-number model (`model` run) and from the transistors (`pll`
-run, extracted core). The model leaves out the cycle slip near 0.7 us, the slow V-to-I on a
-rising VCTRL below the window, the idle leakage at the low window edge and the reset kick
-(design notes, settling of the model).
+run, extracted core). The model's tuning table reaches the supply, so it follows the wake-up
+kick and the cycle slip near 0.6 us. It leaves out the slow V-to-I on a rising VCTRL below the
+window, the idle leakage at the low window edge and the reset kick (design notes, settling of
+the model).
 
 ![The drawn core: bias, itrim and cp](plots/core.png)
 
 The drawn core (bias, itrim and cp) from its GDS (`make layout`). The three cells pass the kit's
 DRC with no errors and match their schematics in LVS, with no LU.b or wide-metal spacing
 violation (layout_rules), in the `signoff/core.toml` run of the same CI run. Their areas are
-5096 um2 (bias), 7627 um2 (itrim) and 52446 um2 (cp). The same run repeats three rows on Magic's
-own extraction, without the reduction: iref reads the same, pump_wake 1.8 to 4.7%, and
-pump_pulse 5.6 to 8.2% (6.0% at tt, against 6.4% on the reduced extraction).
+5096 um2 (bias), 7627 um2 (itrim) and 53096 um2 (cp). The same run repeats three rows on Magic's
+own extraction, without the reduction: iref reads the same, pump_wake 2.2 to 4.4%, and
+pump_pulse 1.2 to 8.5% (8.48% at ss_cold, against 7.78% on the reduced extraction).
 
 ## Not run or not met
 
 Every row is met at the three corners, and the `signoff/osatune.toml` run ends in SIGNOFF PASS.
 The following are open:
 
-- pump_pulse misses its limit at the crossing ss_cold_high (ss, -40 C, 1.32 V), where the
-  300 ps down pulse delivers 10.5% less charge than I x t against 10% (Crossings). No change to
-  the pump has been tried for it yet.
+- pump_pulse is met at every corner and crossing, but by 0.7 points at ss_cold_high (9.3%)
+  and 1.5 points at ff_hot_low (8.5%), where the 300 ps down pulse is short and long by those
+  shares (Crossings; design notes, off-switch and source switch retuned for the dummies).
 - The power, pdcurrent and divspeed runs simulate the routed cells of the divider but not its
   routed wires (no SPEF loads).
 - The flow times both Liberty corners with one typical SPEF (Divider flow).

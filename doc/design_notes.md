@@ -688,6 +688,24 @@ that a cell was drawn.
   three supplies. The trim bench printed the same lock voltages, errors and codes at tt and
   ss_cold, in 63 CPU-s against 85.
 
+### Loop step cap of 35 ps
+
+- Symptom: with every other bench cut, CI still took 181 CPU-min against 180, of which the seven
+  loop runs were about 105.
+- Tried: the loop deck's step cap on full 10 us runs of the landed blocks, against the slow
+  setting (20 ps cap, trtol 1), one thread each, seven runs at once on the eight cores:
+
+| Setting | tt, N = 20: CPU | t_settle_us | period_pp_pct | ss_cold, N = 30: CPU | t_settle_us | period_pp_pct |
+|---|---|---|---|---|---|---|
+| 20 ps cap, trtol 1 | 1503 s | 2.02789 | 0.149 | 1575 s | 4.32800 | 0.039 |
+| 30 ps cap, trtol 7 | 961 s | 2.02789 | 0.152 | | 4.32798 | 0.083 |
+| 35 ps cap, trtol 7 (kept) | 863 s | 2.02789 | 0.239 | 878 s | 4.32798 | 0.096 |
+| 40 ps cap, trtol 7 | 807 s | 2.02787 | 0.292 | 812 s | 4.32800 | 0.189 |
+
+- Fix: a 35 ps cap, the largest that keeps period_pp within 0.1 points of the slow setting at
+  both corners (0.090 and 0.057 points) with the same settling time; 40 ps misses by 0.14 points
+  at tt. It saves about 10% of every loop run. The 30 ps row at ss_cold is the landed CI run.
+
 ## Benches
 
 ### Lock-voltage search stepped on stale values
