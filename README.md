@@ -26,17 +26,18 @@ The core (bias, itrim and cp) is drawn in Magic. The loop and pump benches simul
 extraction of it with parallel fingers merged and shorted dummies dropped (`make reduced`, the same
 circuit with 65 devices in place of 199); `signoff/core.toml` judges the drawn cells on Magic's own
 extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads. Every figure
-below comes from one whole `signoff run signoff/osatune.toml` of this tree on a clean clone with an
-empty HOME, which ended SIGNOFF PASS. "Drawn core" means bias, itrim and cp extracted, and the
-`model` rows come from the real-number model. What is not met yet is listed in `signoff/pending`.
+below comes from one whole `signoff run signoff/osatune.toml` in the CI run of commit 2aca3f8 on a
+clean clone with an empty HOME, which ended SIGNOFF PASS (the commits since change documents
+only). "Drawn core" means bias, itrim and cp extracted, and the `model` rows come from the
+real-number model. A row not met would be listed in `signoff/pending`, which is empty.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | settle, N = 20 | 8 us | 2.03 us | 2.85 us | 1.84 us | `pll`, drawn core |
 | settle, N = 30 | 8 us | 2.73 us | 4.33 us | 2.53 us | `pll`, drawn core |
 | settle_extracted, N = 24 | 8 us | 2.34 us | | | `pll`, drawn core |
-| period_pp, N = 20 | 2% | 0.15% | 0.05% | 0.30% | `pll`, drawn core |
-| period_pp, N = 30 | 2% | 0.18% | 0.08% | 0.34% | `pll`, drawn core |
+| period_pp, N = 20 | 2% | 0.24% | 0.08% | 0.30% | `pll`, drawn core |
+| period_pp, N = 30 | 2% | 0.14% | 0.10% | 0.36% | `pll`, drawn core |
 | pump_trimmed | 8% | 4.00% (code 4) | 5.18% (code 7) | 6.29% (code 1) | `trim` at 27 C, drawn core |
 | pump_untrimmed (reported) | | 4.00% | 14.7% | 17.8% | `trim` at 27 C, drawn core |
 | pump_drift (reported) | | 35.6% | 37.3% | 32.3% | `trim`, -40 to 85 C, drawn core |
@@ -62,7 +63,7 @@ The project's own rows:
 | vco_high, VCTRL = VDD - 0.30 V | 330 MHz | 456 MHz | 357 MHz | 471 MHz | `vco` |
 | vco_gain_min, vco_gain_max (at the lock voltages) | 420 to 600 MHz/V | 511 to 516 | 424 to 425 | 439 to 488 | `vco` |
 | vco_current at 300 MHz | 300 uA | 148 uA | 128 uA | 218 uA | `vco` |
-| divider_speed (gate netlist at the VCO's top speed) | 0.5% | | | 0.014% (worst) | `divspeed` |
+| divider_speed (routed gate netlist at the VCO's top speed) | 0.5% | 0.022% | 0.0014% | 0.045% | `divspeed` |
 | pump_pulse (300, 450, 600 ps) | 10% | 2.6% | 7.8% | 1.3% | `cppulse`, drawn core |
 | pump_kick (net charge of a reset pulse) | 10 fC | 3.5 fC | 1.7 fC | 7.0 fC | `cpkick`, drawn core |
 | pump_wake (gate lines 0.5 us after PD falls) | 5% | 2.2% | 4.4% | 4.1% | `cpwake`, drawn core |
@@ -148,24 +149,21 @@ signed off. Rows not met yet are listed with their reasons in `signoff/pending`,
 ## Run times
 
 A 10 us loop run was profiled at tt, N = 25 (design notes, run cost). Its time goes to the device
-evaluations, about 1.3 ms a Newton iteration for some 190 PSP devices, at about 35,000 time
-points a microsecond. Keeping ngspice's default trtol and capping the step at 30 ps cut it by
-35 to 43% against the first cut's setting. Simulating the drawn core from its reduced extraction
-(59 devices in place of Magic's 193) cut a further 43%, with the same time points.
+evaluations, about 1.3 ms a Newton iteration for some 190 PSP devices, at about 30,000 time
+points a microsecond. Keeping ngspice's default trtol and capping the step at 35 ps, simulating
+the drawn core from its reduced extraction (65 devices in place of Magic's 199) and a pfd of 50
+devices in place of 70 brought a loop run from 27 to 29 min to about 15 CPU-min. The pulse
+benches step by truncation error with no fixed cap.
 
 | Run | Time | Notes |
 |---|---|---|
-| `make test` on a clean clone, 8 cores, empty HOME | 34.1 min wall, 209 CPU-min (user time of the whole `.ci/run`) | with the model and flow benches; 30.4 min and 203 CPU-min before they were added |
-| `signoff run signoff/osatune.toml` | about 27 min wall | seven loop runs at once took about 20 CPU-min each; the faults 262 s |
-| `model`, one row | 90 to 100 CPU-s | nine runs, one for each corner and N |
-| `flow` | about 47 CPU-s | the whole flow from an empty folder |
-| `signoff run signoff/core.toml` | about 4 min wall | DRC, LVS, extraction and the rows on Magic's own extraction |
-| `signoff run signoff/crossings.toml` | about 4 min wall | |
-| `pll`, one 10 us run, drawn core | about 20 CPU-min | seven at once on the loaded machine; 16 CPU-min estimated from a 4 us run with fewer runs beside it |
-| `vco`, one corner | 106 to 132 CPU-s | |
-| `cpmatch`, 40 samples | about 7 CPU-min | |
-| `power` | about 7 CPU-min | |
-
-CI is still over its 180 CPU-min budget. A loop run with the extracted core takes about its
-budget of 20 CPU-min on the loaded machine. The pfd's 70 devices, which switch every cycle, are
-now the largest share of a loop run's 184.
+| `make test` on a clean clone, 8 cores, empty HOME | 24.8 min wall, 155.6 CPU-min (user and system time of the whole `.ci/run`) | the machine ran nothing else |
+| `signoff run signoff/osatune.toml` | about 21 min wall | seven loop runs at once, 840 to 1002 CPU-s each; the faults 160 s |
+| `model`, one row | 44 to 59 CPU-s | nine runs, one for each corner and N |
+| `power` | about 460 CPU-s | the loop with the routed divider's 40 cells as transistors |
+| `cpmatch`, 40 samples | about 8 CPU-min | |
+| `divspeed`, one corner | 110 to 194 CPU-s | two routed dividers at the vco's top speed |
+| `vco`, one corner | 78 to 98 CPU-s | |
+| `flow` | about 41 CPU-s | the whole flow from an empty folder; `make all` runs it once more for the gate netlist |
+| `signoff run signoff/core.toml` | about 1 min wall | DRC, LVS, extraction and the rows on Magic's own extraction |
+| `signoff run signoff/crossings.toml` | about 2 min wall, about 9 CPU-min | |

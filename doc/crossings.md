@@ -13,8 +13,8 @@ limits of its own (the same bounds as the rows and design rows of `signoff/osatu
 
 ## Results
 
-The table comes from `signoff run signoff/crossings.toml` in the CI run of a clean clone with an
-empty HOME (bias, itrim and cp from their reduced extractions; vco and pfd schematic). The trim
+The table comes from `signoff run signoff/crossings.toml` in the CI run of commit 2aca3f8 on a
+clean clone with an empty HOME (bias, itrim and cp from their reduced extractions; vco and pfd schematic). The trim
 bench picks its own code at each corner, so its error is that of the code it picks.
 
 | Row | Limit | ss_cold_high | ff_hot_low | ss_res_bcs | ff_res_wcs |

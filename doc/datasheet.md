@@ -53,7 +53,7 @@ test program would set it on such a die.
 
 ## Electrical characteristics
 
-Every figure comes from one CI run (`make test`) of this tree on a clean clone with an empty
+Every figure comes from one CI run (`make test`) of commit 2aca3f8 on a clean clone with an empty
 HOME. Typ is the tt corner, and Min and Max are the least and greatest of tt, ss_cold and
 ff_hot. The Run column names the bench of `signoff/osatune.toml` that made the figure, and the
 Netlist column says what it simulated:
@@ -72,8 +72,8 @@ Netlist column says what it simulated:
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| period_pp | N = 20, last 1 us of a 10 us run | 0.03% | 0.12% | 0.23% | at most 2% | `pll` | extracted |
-| period_pp | N = 30 | 0.13% | 0.13% | 0.33% | at most 2% | `pll` | extracted |
+| period_pp | N = 20, last 1 us of a 10 us run | 0.08% | 0.24% | 0.30% | at most 2% | `pll` | extracted |
+| period_pp | N = 30 | 0.10% | 0.14% | 0.36% | at most 2% | `pll` | extracted |
 | power | N = 25, 1 us from lock, divider as transistors | | 0.411 mW | | at most 1.5 mW | `power` | extracted, gates |
 | loop_margin | N = 20 | 51.8 deg | 53.5 deg | 56.9 deg | at least 45 deg | `model` | model |
 | loop_margin | N = 30 | 51.3 deg | 54.5 deg | 55.4 deg | at least 45 deg | `model` | model |
@@ -93,7 +93,7 @@ Netlist column says what it simulated:
 | iref | steady, into the itrim input diode, 27 C | 8.74 uA | 9.94 uA | 11.28 uA | 8.7 to 11.3 uA | `iref` | extracted |
 | divider_failures | N = 3 to 31 | | 0 | | 0 | `divider` | RTL |
 | divider_ratios | ratios checked | | 29 | | at least 29 | `divider` | RTL |
-| divider_speed | ratio error at N = 3 and 30, VCTRL = VDD | 0.0004% | 0.0004% | 0.014% | at most 0.5% | `divspeed` | gates |
+| divider_speed | ratio error at N = 3 and 30, VCTRL = VDD | 0.0014% | 0.022% | 0.045% | at most 0.5% | `divspeed` | gates |
 | flow_setup | worst setup slack, slow and fast Liberty, 5% derate | | 1.297 ns | | at least 0 ns | `flow` | routed |
 | flow_hold | worst hold slack, slow and fast Liberty, 5% derate | | 0.182 ns | | at least 0 ns | `flow` | routed |
 | flow_period | clock period timed (350 MHz) | | 2.857 ns | | at most 2.857 ns | `flow` | routed |
@@ -114,9 +114,9 @@ vco's 471 MHz at the top of the control window.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| settle | N = 20, to 1% of N x 10 MHz after PD falls | 1.84 us | 2.03 us | 2.92 us | at most 8 us | `pll` | extracted |
-| settle | N = 30 | 2.54 us | 2.73 us | 4.33 us | at most 8 us | `pll` | extracted |
-| settle_extracted | N = 24, tt | | 2.42 us | | at most 8 us | `pll` | extracted |
+| settle | N = 20, to 1% of N x 10 MHz after PD falls | 1.84 us | 2.03 us | 2.85 us | at most 8 us | `pll` | extracted |
+| settle | N = 30 | 2.53 us | 2.73 us | 4.33 us | at most 8 us | `pll` | extracted |
+| settle_extracted | N = 24, tt | | 2.34 us | | at most 8 us | `pll` | extracted |
 | model_settle | N = 24, tt | | 2.43 us | | reported | `model` | model |
 | model_settle_error_pct | model_settle against settle_extracted | | 3.6% | | at most 20% | goal | model, extracted |
 | bias_startup | reference to 90% of its current, worst of every start | 0.29 us | 0.29 us | 0.47 us | at most 1 us | `bias` | extracted |
@@ -158,13 +158,13 @@ The curves are drawn by the scripts in `doc/plots` from the run folders of the C
 
 Wake-up from PD at tt, ss_cold and ff_hot for N = 20 and 30: VCTRL and the mean frequency of
 every window of N output periods (`pll` runs, extracted core). The grey bands are 1% about
-N x 10 MHz. The first reference edges after PD falls kick VCTRL to 0.95 V (ss_cold) to 1.24 V
+N x 10 MHz. The first reference edges after PD falls kick VCTRL to 0.95 V (ss_cold) to 1.23 V
 (ff_hot), because the pump's wake-up boost makes both currents far too large for a few hundred
 nanoseconds.
 
 ![vco frequency against VCTRL](plots/tuning.png)
 
-The vco's tuning curve at each corner, swept downwards on the vco schematic with its clock and
+The vco's tuning curve at each corner, swept downwards from VDD on the vco schematic with its clock and
 divider buffers (the tuning table of the `model` runs, the same at every N of a corner). The
 dotted lines mark the control window, 0.30 V to VDD - 0.30 V, and the grey band is the lock
 range. At the window edges the table reads within 4 MHz of the `vco` rows. At ff_hot and 0.10 V
@@ -210,5 +210,5 @@ The following are open:
 - The pump takes an idle current of 95 to 635 nA into OUT at the low edge of the control window
   (design notes, idle current into OUT at the low window edge). The loop is judged with it.
 - The macro has no Liberty view.
-- CI is over its budget of 180 CPU-min. The CI run above took 209 CPU-min (user time of the
-  whole `.ci/run`) and 34.1 min of wall time.
+- CI ran in 24.8 min of wall time and 155.6 CPU-min on 8 cores (user and system time of the
+  whole `.ci/run`), within its budgets of 45 min and 180 CPU-min.
