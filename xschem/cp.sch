@@ -75,7 +75,7 @@ C {lab_pin.sym} 1220 350 0 0 {name=l37 sig_type=std_logic lab=SNL}
 C {lab_pin.sym} 1180 380 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 410 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 380 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {replica of the down switch} 1140 440 0 0 0.2 0.2 {}
+T {replica of the down switch, 5u as M20, so the mirror sees the drop of the output branch} 1140 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 380 0 0 {name=M11 w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 410 0 0 {name=l41 sig_type=std_logic lab=SPU}
 C {lab_pin.sym} 1480 380 0 0 {name=l42 sig_type=std_logic lab=UPB}

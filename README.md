@@ -28,48 +28,50 @@ circuit with 65 devices in place of 199); `signoff/core.toml` judges the drawn c
 extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads. Every figure
 below comes from one whole `signoff run signoff/osatune.toml` in the CI run of commit 2aca3f8 on a
 clean clone with an empty HOME, which ended SIGNOFF PASS (the commits since change documents
-only). "Drawn core" means bias, itrim and cp extracted, and the `model` rows come from the
-real-number model. A row not met would be listed in `signoff/pending`, which is empty.
+only). "Extracted core" means bias, itrim and cp from their reduced extraction; "rest
+schematic" means the vco, lpf and pfd from their schematics. The `model` rows come from the
+real-number model. A row not met would be listed in `signoff/pending`, which holds only the
+lock-detect output that the specification leaves to later work.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| settle, N = 20 | 8 us | 2.03 us | 2.85 us | 1.84 us | `pll`, drawn core |
-| settle, N = 30 | 8 us | 2.73 us | 4.33 us | 2.53 us | `pll`, drawn core |
-| settle_extracted, N = 24 | 8 us | 2.34 us | | | `pll`, drawn core |
-| period_pp, N = 20 | 2% | 0.24% | 0.08% | 0.30% | `pll`, drawn core |
-| period_pp, N = 30 | 2% | 0.14% | 0.10% | 0.36% | `pll`, drawn core |
-| pump_trimmed | 8% | 4.00% (code 4) | 5.18% (code 7) | 6.29% (code 1) | `trim` at 27 C, drawn core |
-| pump_untrimmed (reported) | | 4.00% | 14.7% | 17.8% | `trim` at 27 C, drawn core |
-| pump_drift (reported) | | 35.6% | 37.3% | 32.3% | `trim`, -40 to 85 C, drawn core |
-| pump_mismatch | 5% at 3 sigma | -2.37 to +3.04% | | | `cpmatch`, 40 samples, drawn core |
-| bias_startup | 1 us | 0.29 us | 0.47 us | 0.29 us | `bias`, drawn core |
-| power, N = 25 | 1.5 mW | 0.411 mW | | | `power`, drawn core, routed divider cells |
-| pd_current | 1 uA | | | 0.668 uA | `pdcurrent`, drawn core, routed divider cells |
-| loop_margin, N = 20 | 45 deg | 53.5 deg | 56.9 deg | 51.8 deg | `model`, drawn core |
-| loop_margin, N = 30 | 45 deg | 54.5 deg | 55.4 deg | 51.3 deg | `model`, drawn core |
-| model_settle, N = 24 (reported) | | 2.43 us | | | `model`, drawn core |
-| model_settle_error_pct (goal) | 20% | 3.6% against settle_extracted | | | `model` and `pll` |
-| jitter, N = 24 (estimate, stretch) | 5 ps | 2.61 ps | 2.50 ps | 2.27 ps | `model`, vco_stage .noise |
-| divider_failures, divider_ratios, divider_reset | 0, 29, 0 | 0, 29, 0 | | | `divider` (Icarus) |
-| flow_setup, flow_hold (slow and fast, 5% derate) | 0 ns | 1.297 ns, 0.182 ns | | | `flow` (`doc/flow.md`) |
-| flow_period, flow_derate, flow_corners, flow_violations | 2.857 ns, 5%, 2, 0 | 2.857 ns, 5%, 2, 0 | | | `flow` |
+| Row | Limit | tt | ss_cold | ff_hot | Run | Netlist |
+|---|---|---|---|---|---|---|
+| settle, N = 20 | 8 us | 2.03 us | 2.85 us | 1.84 us | `pll` | extracted core, rest schematic |
+| settle, N = 30 | 8 us | 2.73 us | 4.33 us | 2.53 us | `pll` | extracted core, rest schematic |
+| settle_extracted, N = 24 | 8 us | 2.34 us | | | `pll` | extracted core, rest schematic |
+| period_pp, N = 20 | 2% | 0.24% | 0.08% | 0.30% | `pll` | extracted core, rest schematic |
+| period_pp, N = 30 | 2% | 0.14% | 0.10% | 0.36% | `pll` | extracted core, rest schematic |
+| pump_trimmed | 8% | 4.00% (code 4) | 5.18% (code 7) | 6.29% (code 1) | `trim` at 27 C | extracted core, rest schematic |
+| pump_untrimmed (reported) | | 4.00% | 14.7% | 17.8% | `trim` at 27 C | extracted core, rest schematic |
+| pump_drift (reported) | | 35.6% | 37.3% | 32.3% | `trim`, -40 to 85 C | extracted core, rest schematic |
+| pump_mismatch | 5% at 3 sigma | -2.37 to +3.04% | | | `cpmatch`, 40 samples | extracted core, rest schematic |
+| bias_startup | 1 us | 0.29 us | 0.47 us | 0.29 us | `bias` | extracted core |
+| power, N = 25 | 1.5 mW | 0.411 mW | | | `power` | extracted core, rest schematic, routed divider cells |
+| pd_current | 1 uA | | | 0.668 uA | `pdcurrent` | extracted core, rest schematic, routed divider cells |
+| loop_margin, N = 20 | 45 deg | 53.5 deg | 56.9 deg | 51.8 deg | `model` | model (parameters from the extracted core and schematics) |
+| loop_margin, N = 30 | 45 deg | 54.5 deg | 55.4 deg | 51.3 deg | `model` | model (parameters from the extracted core and schematics) |
+| model_settle, N = 24 (reported) | | 2.43 us | | | `model` | model (parameters from the extracted core and schematics) |
+| model_settle_error_pct (goal) | 20% | 3.6% against settle_extracted | | | `model` and `pll` | model against extracted core |
+| jitter, N = 24 (estimate, stretch) | 5 ps | 2.61 ps | 2.50 ps | 2.27 ps | `model`, vco_stage .noise | model (estimate from the schematic .noise) |
+| divider_failures, divider_ratios, divider_reset | 0, 29, 0 | 0, 29, 0 | | | `divider` (Icarus) | RTL |
+| flow_setup, flow_hold (slow and fast, 5% derate) | 0 ns | 1.297 ns, 0.182 ns | | | `flow` (`doc/flow.md`) | routed |
+| flow_period, flow_derate, flow_corners, flow_violations | 2.857 ns, 5%, 2, 0 | 2.857 ns, 5%, 2, 0 | | | `flow` | routed |
 
 The project's own rows:
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| iref (at 27 C) | 8.7 to 11.3 uA | 9.94 uA | 8.74 uA | 11.28 uA | `iref`, drawn core |
-| vco_low, VCTRL = 0.30 V | 180 MHz | 136 MHz | 156 MHz | 106 MHz | `vco` |
-| vco_high, VCTRL = VDD - 0.30 V | 330 MHz | 456 MHz | 357 MHz | 471 MHz | `vco` |
-| vco_gain_min, vco_gain_max (at the lock voltages) | 420 to 600 MHz/V | 511 to 516 | 424 to 425 | 439 to 488 | `vco` |
-| vco_current at 300 MHz | 300 uA | 148 uA | 128 uA | 218 uA | `vco` |
-| divider_speed (routed gate netlist at the VCO's top speed) | 0.5% | 0.022% | 0.0014% | 0.045% | `divspeed` |
-| pump_pulse (300, 450, 600 ps) | 10% | 2.6% | 7.8% | 1.3% | `cppulse`, drawn core |
-| pump_kick (net charge of a reset pulse) | 10 fC | 3.5 fC | 1.7 fC | 7.0 fC | `cpkick`, drawn core |
-| pump_wake (gate lines 0.5 us after PD falls) | 5% | 2.2% | 4.4% | 4.1% | `cpwake`, drawn core |
-| pfd_reset_min, pfd_reset_max | 300 to 600 ps | 413 to 414 ps | 510 ps | 359 ps | `pfd` |
-| pfd_release (latch outputs when RST falls) | 0.1 V | 0.5 mV | below 0 V | 2.4 mV | `pfd` |
-| layout_rules (LU.b, wide-metal spacing) | 0 | 0 in bias, itrim and cp | | | `rules`, `signoff/core.toml` |
+| Row | Limit | tt | ss_cold | ff_hot | Run | Netlist |
+|---|---|---|---|---|---|---|
+| iref (at 27 C) | 8.7 to 11.3 uA | 9.94 uA | 8.74 uA | 11.28 uA | `iref` | extracted core |
+| vco_low, VCTRL = 0.30 V | 180 MHz | 136 MHz | 156 MHz | 106 MHz | `vco` | schematic |
+| vco_high, VCTRL = VDD - 0.30 V | 330 MHz | 456 MHz | 357 MHz | 471 MHz | `vco` | schematic |
+| vco_gain_min, vco_gain_max (at the lock voltages) | 420 to 600 MHz/V | 511 to 516 | 424 to 425 | 439 to 488 | `vco` | schematic |
+| vco_current at 300 MHz | 300 uA | 148 uA | 128 uA | 218 uA | `vco` | schematic |
+| divider_speed (routed gate netlist at the VCO's top speed) | 0.5% | 0.022% | 0.0014% | 0.045% | `divspeed` | schematic vco, routed divider cells |
+| pump_pulse (300, 450, 600 ps) | 10% | 2.6% | 7.8% | 1.3% | `cppulse` | extracted core |
+| pump_kick (net charge of a reset pulse) | 10 fC | 3.5 fC | 1.7 fC | 7.0 fC | `cpkick` | extracted core |
+| pump_wake (gate lines 0.5 us after PD falls) | 5% | 2.2% | 4.4% | 4.1% | `cpwake` | extracted core |
+| pfd_reset_min, pfd_reset_max | 300 to 600 ps | 413 to 414 ps | 510 ps | 359 ps | `pfd` | schematic |
+| pfd_release (latch outputs when RST falls) | 0.1 V | 0.5 mV | below 0 V | 2.4 mV | `pfd` | schematic |
+| layout_rules (LU.b, wide-metal spacing) | 0 | 0 in bias, itrim and cp | | | `rules`, `signoff/core.toml` | layout (GDS) |
 
 The drawn cells pass the kit's DRC with zero errors and match their schematics in LVS
 (`signoff run signoff/core.toml`). The power run found VCTRL = 0.524 V for 250 MHz, and CLKOUT

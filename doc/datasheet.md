@@ -210,5 +210,7 @@ The following are open:
 - The pump takes an idle current of 95 to 635 nA into OUT at the low edge of the control window
   (design notes, idle current into OUT at the low window edge). The loop is judged with it.
 - The macro has no Liberty view.
+- The lock-detect output that the specification names as later work is not built (listed in
+  `signoff/pending`).
 - CI ran in 24.8 min of wall time and 155.6 CPU-min on 8 cores (user and system time of the
   whole `.ci/run`), within its budgets of 45 min and 180 CPU-min.
