@@ -687,6 +687,10 @@ that a cell was drawn.
   the supply, since every lock voltage lies inside the window: 24 steps in place of 32 over the
   three supplies. The trim bench printed the same lock voltages, errors and codes at tt and
   ss_cold, in 63 CPU-s against 85.
+- Tried and rejected: a hold of 60 ns in place of 80 ns on every vco staircase. The trim bench
+  read the same errors and codes, but the model's tuning table at ss_cold read 1% high at 0.30
+  and 0.33 V and up to 1.7% high below the window (the V-to-I had not settled in 30 ns), and its
+  settling time at N = 30 moved from 4.31 to 4.42 us against 4.33 us on the transistors.
 
 ### Loop step cap of 35 ps
 
