@@ -3,26 +3,42 @@ bias bench: start-up after power-down and after supply ramps of 1 us and 100 us
 .csparam idesign=idesign
 .csparam rdesign=rdesign
 
+* LOADS
+* Each copy drives the next stage itself: itrim at the corner's trim code, its trim pins on the copy's
+* own supply, and its output into a PMOS diode of the pump's size (M2 and M3 of cp)
+
 * START AFTER POWER-DOWN
 vdd1 VDD1 0 {vdd}
 vpd1 PD1 0 pwl(0 {vdd} 5u {vdd} 5.0005u 0)
 xbias1 VDD1 0 PD1 IREF1 bias
 vm1 IREF1 D1 0
-xload1 D1 D1 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xitrim1 VDD1 0 PD1 D1 TRIM0_1 TRIM1_1 TRIM2_1 ICP1 itrim
+xpump1 ICP1 ICP1 VDD1 VDD1 sg13_lv_pmos w=20u l=1.5u ng=1 m=1 as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
+et0_1 TRIM0_1 0 VDD1 0 {trim - 2 * floor(trim / 2)}
+et1_1 TRIM1_1 0 VDD1 0 {floor(trim / 2) - 2 * floor(trim / 4)}
+et2_1 TRIM2_1 0 VDD1 0 {floor(trim / 4) - 2 * floor(trim / 8)}
 
 * START ON A 1 US RAMP
 vdd2 VDD2 0 pwl(0 0 1u {vdd})
 vpd2 PD2 0 0
 xbias2 VDD2 0 PD2 IREF2 bias
 vm2 IREF2 D2 0
-xload2 D2 D2 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xitrim2 VDD2 0 PD2 D2 TRIM0_2 TRIM1_2 TRIM2_2 ICP2 itrim
+xpump2 ICP2 ICP2 VDD2 VDD2 sg13_lv_pmos w=20u l=1.5u ng=1 m=1 as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
+et0_2 TRIM0_2 0 VDD2 0 {trim - 2 * floor(trim / 2)}
+et1_2 TRIM1_2 0 VDD2 0 {floor(trim / 2) - 2 * floor(trim / 4)}
+et2_2 TRIM2_2 0 VDD2 0 {floor(trim / 4) - 2 * floor(trim / 8)}
 
 * START ON A 100 US RAMP
 vdd3 VDD3 0 pwl(0 0 100u {vdd})
 vpd3 PD3 0 0
 xbias3 VDD3 0 PD3 IREF3 bias
 vm3 IREF3 D3 0
-xload3 D3 D3 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+xitrim3 VDD3 0 PD3 D3 TRIM0_3 TRIM1_3 TRIM2_3 ICP3 itrim
+xpump3 ICP3 ICP3 VDD3 VDD3 sg13_lv_pmos w=20u l=1.5u ng=1 m=1 as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
+et0_3 TRIM0_3 0 VDD3 0 {trim - 2 * floor(trim / 2)}
+et1_3 TRIM1_3 0 VDD3 0 {floor(trim / 2) - 2 * floor(trim / 4)}
+et2_3 TRIM2_3 0 VDD3 0 {floor(trim / 4) - 2 * floor(trim / 8)}
 
 * RESISTOR AND TEMPERATURE
 * A copy of the core resistor at its own current gives the rppd value at this corner.

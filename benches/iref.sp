@@ -3,7 +3,14 @@ vdd VDD 0 pwl(0 0 1u {vdd})
 vpd PD 0 0
 xbias VDD 0 PD IREF bias
 vm IREF D 0
-xload D D 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+
+* LOAD
+* The next stage itself at the corner's trim code, its output into a PMOS diode of the pump's size
+xitrim VDD 0 PD D TRIM0 TRIM1 TRIM2 ICP itrim
+xpump ICP ICP VDD VDD sg13_lv_pmos w=20u l=1.5u ng=1 m=1 as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
+et0 TRIM0 0 VDD 0 {trim - 2 * floor(trim / 2)}
+et1 TRIM1 0 VDD 0 {floor(trim / 2) - 2 * floor(trim / 4)}
+et2 TRIM2 0 VDD 0 {floor(trim / 4) - 2 * floor(trim / 8)}
 
 .option method=gear reltol=1e-4
 .tran 10n 5u
