@@ -13,7 +13,7 @@ module loop_tb;
     real   ref_period_after_ns = 100.0;
 
     // MEASURED PARAMETERS
-    real i_up_a, i_dn_a, t_reset_up_s, t_reset_dn_s, r_ohm, c1_f, c2_f;
+    real i_up_a, i_dn_a, t_reset_up_s, t_reset_dn_s, r_ohm, c1_f, c2_f, vtoi_pole_hz;
 
     // Pump currents after PD falls, as shares of their final values, each held until the next time
     localparam int MAX_WAKE = 512;
@@ -38,13 +38,14 @@ module loop_tb;
     filter u_filter (.pd(pd), .current(current), .r_ohm(r_ohm), .c1_f(c1_f), .c2_f(c2_f),
                      .refresh_ns(refresh_ns), .vctrl(vctrl));
 
-    vco u_vco (.pd(pd), .vctrl(vctrl), .step_ns(step_ns), .clk(clk));
+    vco u_vco (.pd(pd), .vctrl(vctrl), .step_ns(step_ns), .pole_hz(vtoi_pole_hz), .clk(clk));
 
     divider u_divider (.clk(clk), .pd(pd), .n(n), .fb(fb));
 
     // PARAMETER FILE
     // Lines of "name value", "vco volts hertz" for each point of the tuning table in rising order,
     // and "wake seconds up down" for the pump's wake-up from 0 s on. Anything else stops the run.
+    // The V-to-I's pole in Hz lies beyond the range of the other values and is checked on its own.
     task automatic read_params(input string path);
         int  fd, got, seen;
         reg  [8*32-1:0] key;
@@ -75,6 +76,13 @@ module loop_tb;
             end
             if ($fscanf(fd, "%f", value) != 1)
                 $fatal(1, "model: no number after %0s in %s", key, path);
+            if (key == "vtoi_pole_hz") begin
+                if (!(value >= 1.0e3 && value <= 1.0e12))
+                    $fatal(1, "model: vtoi_pole_hz = %g is out of range", value);
+                vtoi_pole_hz = value;
+                seen |= 1 << 7;
+                continue;
+            end
             if (!(value > 0.0) || value > 1.0e6)
                 $fatal(1, "model: %0s = %g is out of range", key, value);
             case (key)
@@ -89,7 +97,7 @@ module loop_tb;
             endcase
         end
         $fclose(fd);
-        if (seen != 7'h7f) $fatal(1, "model: %s lacks parameters (mask %b)", path, seen);
+        if (seen != 8'hff) $fatal(1, "model: %s lacks parameters (mask %b)", path, seen);
         if (u_vco.points < 2) $fatal(1, "model: %s has %0d vco points, two or more needed", path, u_vco.points);
         if (wake_points < 1) $fatal(1, "model: %s has no wake lines", path);
     endtask

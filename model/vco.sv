@@ -1,9 +1,10 @@
-// Ring oscillator: phase integrated from the measured tuning table, one edge each half cycle.
+// Ring oscillator: phase integrated from the measured tuning table, read through the V-to-I's lag.
 `timescale 1ns / 1fs
 module vco (
     input  logic pd,                // anything but 0 stops the ring with the clock low
     input  real  vctrl,
     input  real  step_ns,
+    input  real  pole_hz,           // V-to-I bandwidth at the lock voltage
     output logic clk
 );
 
@@ -16,6 +17,7 @@ module vco (
     real phase;                     // cycles since PD fell
     real next_edge;                 // phase of the next clock edge
     real hz, left_ns, wait_ns;
+    real lagged_v;                  // VCTRL as the V-to-I passes it to the ring
 
     // TABLE
     function automatic void add_point(input real v, input real f);
@@ -43,16 +45,19 @@ module vco (
     initial clk = 1'b0;
 
     // RING
-    // The frequency is read once a step and held over it, and every edge inside the step falls
-    // where the phase crosses the next half cycle.
+    // The lag is solved exactly for VCTRL held over a step, and the frequency is then read once a
+    // step and held over it. Every edge inside the step falls where the phase crosses the next
+    // half cycle.
     always begin
-        if (pd !== 1'b0 || points < 2 || !(step_ns > 0.0)) begin
+        if (pd !== 1'b0 || points < 2 || !(step_ns > 0.0) || !(pole_hz > 0.0)) begin
             clk = 1'b0;
             phase = 0.0;
             next_edge = 0.5;
-            @(pd or points or step_ns);
+            lagged_v = 0.0;
+            @(pd or points or step_ns or pole_hz);
         end else begin
-            hz = frequency(vctrl);
+            lagged_v = lagged_v + (vctrl - lagged_v) * (1.0 - $exp(-2.0 * 3.14159265358979 * pole_hz * step_ns * 1e-9));
+            hz = frequency(lagged_v);
             left_ns = step_ns;
             while (hz > 0.0 && phase + hz * left_ns * 1e-9 >= next_edge) begin
                 wait_ns = (next_edge - phase) / hz * 1e9;

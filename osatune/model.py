@@ -45,8 +45,16 @@ FINAL_SPAN_S = 0.3e-6
 WAKE_BIN_S = 10e-9
 WAKE_SPAN_S = 1.5e-6
 
+# V-TO-I
+VTOI_BAND_HZ = (10e3, 10e9)
+VTOI_PER_DECADE = 40
+
 # JITTER
 NOISE_BAND_HZ = (100e6, 1e9)
+SHARED_BAND_HZ = (10e3, 10e9)
+SHARED_PER_DECADE = 20
+GRID_PER_DECADE = 2000
+BIAS_STEP_V = 5e-3
 BOLTZMANN = 1.380649e-23
 
 ROW = re.compile(r"^modelrow\s+(\S+)\s+(\S+)\s*$", re.M)
@@ -141,6 +149,50 @@ def filter_elements(low_hz, low_admittance, high_hz, high_admittance, checks=())
     return found
 
 
+def read_columns(path):
+    """(first column, second column) of a wrdata file; a missing, empty or garbled file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path.name}: the run wrote no such file")
+    first, second = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != 2:
+                raise ValueError
+            first.append(float(words[0]))
+            second.append(float(words[1]))
+        except ValueError:
+            raise ModelError(f"{path.name}, line {number}: garbled: {line.strip()[:80]}") from None
+    if len(first) < 2:
+        raise ModelError(f"{path.name}: fewer than two points")
+    return np.array(first), np.array(second)
+
+
+def pole_frequency(hz, gain):
+    """-3 dB frequency of a response against its value at the lowest frequency, interpolated in log f and dB.
+
+    The first fall through -3 dB counts, after any peaking; a response that never falls that far is an error."""
+    hz, gain = np.asarray(hz, float), np.asarray(gain, float)
+    if hz.shape != gain.shape or hz.ndim != 1 or hz.size < 2:
+        raise ModelError("the V-to-I response needs two points or more, each with a gain")
+    if not (np.all(np.isfinite(hz)) and np.all(np.isfinite(gain)) and np.all(hz > 0) and np.all(gain > 0)):
+        raise ModelError("the V-to-I response holds a value that is not a positive number")
+    if np.any(np.diff(hz) <= 0):
+        raise ModelError("the V-to-I response's frequencies do not rise")
+    level = 20 * np.log10(gain / gain[0]) + 10 * math.log10(2)
+    below = np.nonzero(level < 0)[0]
+    if below.size == 0:
+        raise ModelError(f"the V-to-I response does not fall by 3 dB below {hz[-1]:g} Hz")
+    k = below[0]
+    if k == 0:
+        raise ModelError("the V-to-I response starts below its own -3 dB level")
+    share = level[k - 1] / (level[k - 1] - level[k])
+    return float(10 ** (math.log10(hz[k - 1]) + share * (math.log10(hz[k]) - math.log10(hz[k - 1]))))
+
+
 def settled_after(time, values, start, final, share):
     """Time from start to the last sample outside share x |final| of final; zero if none is."""
     time, values = np.asarray(time, float), np.asarray(values, float)
@@ -180,9 +232,44 @@ def period_jitter(period_s, noise_up, current_up, noise_dn, current_dn):
     return math.sqrt(period_s / 4 * (noise_up / current_up ** 2 + noise_dn / current_dn ** 2))
 
 
+def relative_gain(low_a, high_a, middle_a, step_v):
+    """d ln I / dV of a stage current from readings at V - step, V + step and V."""
+    for name, value in (("lower", low_a), ("upper", high_a), ("middle", middle_a), ("step", step_v)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ModelError(f"the bias gain needs a {name} value, not {value!r}")
+    if not (middle_a > 0 and step_v > 0):
+        raise ModelError(f"the bias gain needs a positive current and step, not {middle_a:g} A and {step_v:g} V")
+    return (high_a - low_a) / (2 * step_v) / middle_a
+
+
+def shared_jitter(period_s, hz, density, low_hz):
+    """rms period jitter from a relative frequency noise that all stages share, one-sided S_y in 1/Hz.
+
+    var(T) / T^2 is the integral of S_y(f) sinc^2(f T) from low_hz to the last frequency given. The
+    spectrum is interpolated in log-log on a fine grid, so that the sinc's lobes above 1 / T are
+    resolved whatever the analysis's own spacing."""
+    hz, density = np.asarray(hz, float), np.asarray(density, float)
+    if not (math.isfinite(period_s) and period_s > 0 and math.isfinite(low_hz) and low_hz > 0):
+        raise ModelError(f"the shared jitter needs a positive period and band edge, not {period_s:g} s and {low_hz:g} Hz")
+    if hz.shape != density.shape or hz.ndim != 1 or hz.size < 2:
+        raise ModelError("the shared noise needs two points or more, each with a density")
+    if not (np.all(np.isfinite(hz)) and np.all(np.isfinite(density)) and np.all(hz > 0) and np.all(density > 0)):
+        raise ModelError("the shared noise holds a value that is not a positive number")
+    if np.any(np.diff(hz) <= 0):
+        raise ModelError("the shared noise's frequencies do not rise")
+    if not hz[0] <= low_hz < hz[-1]:
+        raise ModelError(f"the band edge {low_hz:g} Hz lies outside the noise run ({hz[0]:g} to {hz[-1]:g} Hz)")
+    count = max(2, int(math.ceil(math.log10(hz[-1] / low_hz) * GRID_PER_DECADE)) + 1)
+    grid = np.geomspace(low_hz, hz[-1], count)
+    spectrum = 10 ** np.interp(np.log10(grid), np.log10(hz), np.log10(density))
+    integrand = spectrum * np.sinc(grid * period_s) ** 2 * grid
+    variance = float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(np.log(grid))))
+    return period_s * math.sqrt(variance)
+
+
 def parameter_text(found, volts, hertz, wake):
     lines = [f"{name} {found[name]:.9e}" for name in
-             ("i_up_a", "i_dn_a", "t_reset_up_s", "t_reset_dn_s", "r_ohm", "c1_f", "c2_f")]
+             ("i_up_a", "i_dn_a", "t_reset_up_s", "t_reset_dn_s", "r_ohm", "c1_f", "c2_f", "vtoi_pole_hz")]
     lines += [f"vco {v:.6f} {f:.9e}" for v, f in zip(volts, hertz)]
     up, dn = wake
     if len(up) != len(dn) or not up:
@@ -309,7 +396,8 @@ def bias_deck(header, netlist, temp, supply, vctrl):
 
 
 def noise_deck(header, netlist, temp, supply, vbp, vbn):
-    """Output noise current of one vco_stage held at half supply, pulling up and then down.
+    """Output noise current of one vco_stage held at half supply, pulling up and then down, and the
+    stage current with its starving device's bias line a small step either side.
 
     An rppd of 20 squares with a known current beside it shows that the kit's resistors make noise
     in this analysis, so that a silent model cannot pass for a quiet stage."""
@@ -323,15 +411,48 @@ def noise_deck(header, netlist, temp, supply, vbp, vbn):
         "xrcheck rnode 0 0 rppd w=1e-6 l=20e-6 m=1 b=0", "icheck 0 rnode 1u",
         ".option sparse",
         ".control"]
-    for side, level in (("up", 0), ("dn", supply)):
+    for side, level, source, bias in (("up", 0, "vbp", vbp), ("dn", supply, "vbn", vbn)):
         lines += [f"alter @vin[dc] = {level}", "op", "let amps = abs(i(vsense))", f"echo modelrow i_{side}_a $&amps",
                   f"noise v(sense) vin dec 10 {low:.6g} {high:.6g}", "setplot previous",
                   "let psd = mean(onoise_spectrum^2)", f"echo modelrow s_{side} $&psd", "destroy all"]
+        for end, sign in (("lo", -1), ("hi", 1)):
+            lines += [f"alter @{source}[dc] = {bias + sign * BIAS_STEP_V:.6f}", "op", "let amps = abs(i(vsense))",
+                      f"echo modelrow i_{side}_{end}_a $&amps", "destroy all"]
+        lines += [f"alter @{source}[dc] = {bias:.5f}"]
     lines += ["op", "let ohms = v(rnode) / 1u", "echo modelrow r_check_ohm $&ohms",
               f"noise v(rnode) vin dec 10 {low:.6g} {high:.6g}", "setplot previous",
               "let psd = mean(onoise_spectrum^2)", "echo modelrow s_check $&psd",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def vtoi_deck(header, netlist, temp, supply, levels):
+    """Response from VCTRL to the V-to-I's resistor node X with PD low, at each VCTRL of levels, one file each."""
+    low, high = VTOI_BAND_HZ
+    lines = _header("V-to-I response", header, netlist, temp) + [
+        f"vdd vdd 0 {supply}", "vpd pd 0 0", "vc vctrl 0 dc 0 ac 1",
+        "xvco vdd 0 pd vctrl ckv vco", ".control"]
+    for name, level in levels.items():
+        lines += [f"alter @vc[dc] = {level:.5f}", f"ac dec {VTOI_PER_DECADE} {low:.6g} {high:.6g}",
+                  "let gain = mag(v(xvco.x))", f"wrdata vtoi_{name}.txt gain", "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def shared_noise_deck(header, netlist, temp, supply, vctrl, gain_p, gain_n):
+    """Relative frequency noise from the vco's V-to-I and bias lines, VCTRL held by an ideal source.
+
+    Half of each line's relative current change is weighed in, one for the rising and one for the
+    falling edges, and the sum is taken in the deck so that the two lines' correlation is kept."""
+    low, high = SHARED_BAND_HZ
+    return "\n".join(_header("vco shared noise", header, netlist, temp) + [
+        f"vdd vdd 0 {supply}", "vpd pd 0 0", f"vc vctrl 0 dc {vctrl:.5f} ac 1",
+        "xvco vdd 0 pd vctrl ckv vco",
+        f"eyp yp 0 xvco.vbp 0 {0.5 * gain_p:.6g}", f"eyn y yp xvco.vbn 0 {0.5 * gain_n:.6g}",
+        ".option sparse",
+        ".control",
+        f"noise v(y) vc dec {SHARED_PER_DECADE} {low:.6g} {high:.6g}", "setplot previous",
+        "wrdata shared.txt onoise_spectrum",
+        ".endc", ".end", ""])
 
 
 # SIMULATION
@@ -410,19 +531,50 @@ def measure(folder, header, netlist, temp, supply, code, ratio):
         low_hz, complex(ac["g_low"], ac["b_low"]), high_hz, complex(ac["g_high"], ac["b_high"]),
         checks=[(mid_hz, complex(ac["g_mid"], ac["b_mid"]))])
     wake, found["t_wake_s"] = measure_wake(folder, header, netlist, temp, supply, code, vlock)
-    return found, volts, hertz, (wake["up"], wake["dn"])
+    poles = measure_poles(folder, header, netlist, temp, supply, volts, hertz, sorted(set(RATIOS) | {ratio}))
+    found["vtoi_pole_hz"] = poles[ratio]
+    return found, volts, hertz, (wake["up"], wake["dn"]), poles
 
 
-def jitter(folder, header, netlist, temp, supply, vlock, ratio):
+def measure_poles(folder, header, netlist, temp, supply, volts, hertz, ratios):
+    """{N: the V-to-I's -3 dB frequency at the lock voltage of N}."""
+    levels = {f"n{each}": lock_point(volts, hertz, each * REFERENCE_HZ)[0] for each in ratios}
+    for name in levels:
+        Path(folder, f"vtoi_{name}.txt").unlink(missing_ok=True)
+    simulate(folder, "vtoi", vtoi_deck(header, netlist, temp, supply, levels), temp, ())
+    poles = {}
+    for each in ratios:
+        try:
+            poles[each] = pole_frequency(*read_columns(Path(folder, f"vtoi_n{each}.txt")))
+        except ModelError as error:
+            raise ModelError(f"V-to-I at N {each}: {error}") from None
+    return poles
+
+
+def jitter(folder, header, netlist, temp, supply, vlock, ratio, low_hz):
+    """(stage part, shared part, stage noise rows, relative gains of the PMOS and NMOS currents), jitter in s."""
     lines = simulate(folder, "bias", bias_deck(header, netlist, temp, supply, vlock), temp, ("vbp_v", "vbn_v"))
-    noise = simulate(folder, "noise", noise_deck(header, netlist, temp, supply, lines["vbp_v"], lines["vbn_v"]),
-                     temp, ("i_up_a", "s_up", "i_dn_a", "s_dn", "r_check_ohm", "s_check"))
+    noise = simulate(folder, "noise", noise_deck(header, netlist, temp, supply, lines["vbp_v"], lines["vbn_v"]), temp,
+                     ("i_up_a", "s_up", "i_dn_a", "s_dn", "r_check_ohm", "s_check",
+                      "i_up_lo_a", "i_up_hi_a", "i_dn_lo_a", "i_dn_hi_a"))
     thermal = 4 * BOLTZMANN * (temp + 273.15) * noise["r_check_ohm"]
     if not 0.5 < noise["s_check"] / thermal < 2:
         raise ModelError(f"the rppd check reads {noise['s_check']:.3g} V^2/Hz against 4kTR = {thermal:.3g}; "
                          "the noise analysis does not see the kit's resistor noise")
     period = 1 / (ratio * REFERENCE_HZ)
-    return period_jitter(period, noise["s_up"], noise["i_up_a"], noise["s_dn"], noise["i_dn_a"]), noise
+    stage = period_jitter(period, noise["s_up"], noise["i_up_a"], noise["s_dn"], noise["i_dn_a"])
+
+    # A PMOS current must fall as its gate rises and an NMOS current rise, else the weights are swapped.
+    gain_p = relative_gain(noise["i_up_lo_a"], noise["i_up_hi_a"], noise["i_up_a"], BIAS_STEP_V)
+    gain_n = relative_gain(noise["i_dn_lo_a"], noise["i_dn_hi_a"], noise["i_dn_a"], BIAS_STEP_V)
+    if not (gain_p < 0 < gain_n):
+        raise ModelError(f"the stage current moves by {gain_p:.3g} /V with VBP and {gain_n:.3g} /V with VBN; "
+                         "it must fall with VBP and rise with VBN")
+    Path(folder, "shared.txt").unlink(missing_ok=True)
+    simulate(folder, "shared", shared_noise_deck(header, netlist, temp, supply, vlock, gain_p, gain_n), temp, ())
+    hz, density = read_columns(Path(folder, "shared.txt"))
+    shared = shared_jitter(period, hz, density ** 2, low_hz)
+    return stage, shared, noise, (gain_p, gain_n)
 
 
 def compile_model(folder):
@@ -469,17 +621,21 @@ def main():
     try:
         supply, temp, code = float(supply), float(temp), whole("SIGNOFF_TRIM", code)
         ratio = whole("SIGNOFF_N", os.environ.get("SIGNOFF_N", str(RATIOS[0])))
-        found, volts, hertz, wake = measure(folder, header, netlist, temp, supply, code, ratio)
+        found, volts, hertz, wake, poles = measure(folder, header, netlist, temp, supply, code, ratio)
         params = Path(folder, "model_params.txt")
         params.write_text(parameter_text(found, volts, hertz, wake))
         vvp = compile_model(folder)
 
-        margins = {}
+        margins, plain, crossings = {}, {}, {}
         icp = (found["i_up_a"] + found["i_dn_a"]) / 2
-        for each in sorted(set(RATIOS) | {ratio}):
+        elements = (found["r_ohm"], found["c1_f"], found["c2_f"])
+        for each in sorted(poles):
             vlock, kvco = lock_point(volts, hertz, each * REFERENCE_HZ)
-            margins[each], fc = margin.phase_margin(icp, kvco, each, found["r_ohm"], found["c1_f"], found["c2_f"])
-            print(f"At N {each}, lock at {vlock:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, crossover {fc / 1e6:.3f} MHz")
+            margins[each], crossings[each] = margin.phase_margin(icp, kvco, each, *elements, poles[each])
+            plain[each], fc = margin.phase_margin_without_pole(icp, kvco, each, *elements)
+            print(f"At N {each}, lock at {vlock:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, V-to-I pole "
+                  f"{poles[each] / 1e6:.2f} MHz, crossover {crossings[each] / 1e6:.3f} MHz "
+                  f"({fc / 1e6:.3f} MHz without the pole)")
 
         edges = run_model(vvp, params, Path(folder, f"edges_n{ratio}.txt"), ratio)
         # A loop with too little margin may never settle; its margin is still the figure to judge.
@@ -490,7 +646,7 @@ def main():
             settle_us = None
 
         vlock, _ = lock_point(volts, hertz, ratio * REFERENCE_HZ)
-        jitter_s, noise = jitter(folder, header, netlist, temp, supply, vlock, ratio)
+        stage_s, shared_s, noise, gains = jitter(folder, header, netlist, temp, supply, vlock, ratio, crossings[ratio])
     except (ModelError, SettleError, margin.MarginError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -499,16 +655,26 @@ def main():
     print("pump wake-up, share of the final current every {:g} ns after PD falls: up {}, down {}".format(
         WAKE_BIN_S * 1e9, " ".join(f"{x:.2f}" for x in wake[0][:40]), " ".join(f"{x:.2f}" for x in wake[1][:40])))
     print("tuning table: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f} MHz" for v, f in zip(volts, hertz)))
-    print(f"estimate only: jitter_ps scales the vco_stage .noise to a period (stage current {noise['i_up_a'] * 1e6:.1f} "
-          f"and {noise['i_dn_a'] * 1e6:.1f} uA); ngspice's devices are silent in transient")
+    print(f"estimate only: jitter_stage_ps scales the vco_stage .noise to a period (stage current "
+          f"{noise['i_up_a'] * 1e6:.1f} and {noise['i_dn_a'] * 1e6:.1f} uA); ngspice's devices are silent in transient")
+    print(f"estimate only: jitter_shared_ps integrates the .noise of the V-to-I and the bias lines VBP and VBN "
+          f"from the crossover ({crossings[ratio] / 1e6:.3f} MHz) to {SHARED_BAND_HZ[1]:g} Hz, weighed by the "
+          f"stage current's {gains[0]:.2f} /V on VBP and {gains[1]:.2f} /V on VBN; the filter's resistor noise "
+          f"on VCTRL is not counted; jitter_ps adds the two parts in quadrature")
     if settle_us is not None:
         print(f"t_settle_us = {settle_us:.4f}")
     print(f"pm_deg = {margins[ratio]:.4f}")
-    print(f"jitter_ps = {jitter_s * 1e12:.4f}")
+    print(f"pm_no_vtoi_deg = {plain[ratio]:.4f}")
+    print(f"vtoi_pole_mhz = {poles[ratio] / 1e6:.4f}")
+    print(f"jitter_stage_ps = {stage_s * 1e12:.4f}")
+    print(f"jitter_shared_ps = {shared_s * 1e12:.4f}")
+    print(f"jitter_ps = {math.hypot(stage_s, shared_s) * 1e12:.4f}")
     print(f"t_wake_us = {found['t_wake_s'] * 1e6:.4f}")
     for each in sorted(margins):
         if each != ratio:
             print(f"pm_n{each}_deg = {margins[each]:.4f}")
+            print(f"pm_no_vtoi_n{each}_deg = {plain[each]:.4f}")
+            print(f"vtoi_pole_n{each}_mhz = {poles[each] / 1e6:.4f}")
     return 0
 
 

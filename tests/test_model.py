@@ -104,6 +104,29 @@ def test_vco_edges_follow_the_table(tmp_path):
         assert np.diff(inside) == pytest.approx(period, abs=1e-5)
 
 
+def lagged_phase(after_s, tau_s):
+    """Cycles run after VCTRL steps from 0.3 to 0.5 V through a lag of tau on a 500 MHz/V table from 100 MHz."""
+    return 200e6 * after_s - 100e6 * tau_s * (1 - np.exp(-after_s / tau_s))
+
+
+def test_vco_follows_vctrl_through_its_pole(tmp_path):
+    edges = np.array([float(line.split()[1]) for line in run_alone(tmp_path, "vco", "vco_lag_tb.sv").splitlines()
+                      if line.startswith("edge ")])
+    # 100 MHz from PD falling at 10.01 ns until the step at 200.02 ns, 19.001 cycles later
+    before = edges[edges < 200.02]
+    assert np.diff(before) == pytest.approx(10.0, abs=1e-5)
+    after = edges[edges > 200.02]
+    assert after.size > 30
+    for tau, close in ((10e-9, True), (20e-9, False), (5e-9, False)):
+        phase = 19.001 + lagged_phase((after - 200.02) * 1e-9, tau)
+        error = np.abs(phase - np.round(phase - 0.5) - 0.5)
+        assert (error.max() < 0.005) == close
+    # 200 MHz at the end, one cycle (tau x 100 MHz) behind an instant step
+    assert after[-1] - after[-2] == pytest.approx(5.0, abs=1e-3)
+    instant = 19.001 + 200e6 * (after - 200.02) * 1e-9
+    assert np.abs(instant - np.round(instant - 0.5) - 0.5).max() > 0.1
+
+
 def test_filter_follows_its_node_equations(tmp_path):
     readings = np.array([[float(word) for word in line.split()[1:]]
                          for line in run_alone(tmp_path, "filter", "filter_tb.sv").splitlines()
@@ -149,7 +172,7 @@ def test_pump_follows_its_wake_up_profile(vvp, tmp_path):
     assert level[-1, 1] > 0.05
 
 
-def linear_step(icp, kvco, ratio, r, c1, c2, step=0.01, span=6e-6, dt=1e-9):
+def linear_step(icp, kvco, ratio, r, c1, c2, pole_hz=math.inf, step=0.01, span=6e-6, dt=1e-9):
     """Output frequency of the linear loop whose open loop is that of the margin, after a reference step.
 
     The pump's packets are taken as a mean current Icp x phase error (in cycles), half a reference period late."""
@@ -157,10 +180,12 @@ def linear_step(icp, kvco, ratio, r, c1, c2, step=0.01, span=6e-6, dt=1e-9):
     late = int(round(period / 2 / dt))
     errors = np.zeros(int(span / dt))
     out = np.zeros_like(errors)
-    theta = v1 = v2 = 0.0
+    theta = v1 = v2 = lagged = 0.0
+    share = 1 - math.exp(-2 * math.pi * pole_hz * dt)
     for k in range(errors.size):
         current = icp * errors[k - late] if k >= late else 0.0
-        hertz = ratio * margin.REFERENCE_HZ + kvco * v2
+        lagged += (v2 - lagged) * share
+        hertz = ratio * margin.REFERENCE_HZ + kvco * lagged
         theta += (margin.REFERENCE_HZ * (1 + step) - hertz / ratio) * dt
         errors[k] = theta
         through = (v2 - v1) / r
@@ -185,9 +210,10 @@ def test_step_overshoot_agrees_with_the_margin(vvp, tmp_path):
 
     _, kvco = model.lock_point(volts, hertz, ratio * 10e6)
     icp = (scalars["i_up_a"] + scalars["i_dn_a"]) / 2
-    pm, _ = margin.phase_margin(icp, kvco, ratio, scalars["r_ohm"], scalars["c1_f"], scalars["c2_f"])
+    pole = scalars["vtoi_pole_hz"]
+    pm, _ = margin.phase_margin(icp, kvco, ratio, scalars["r_ohm"], scalars["c1_f"], scalars["c2_f"], pole)
     assert 45 < pm < 65
-    linear = linear_step(icp, kvco, ratio, scalars["r_ohm"], scalars["c1_f"], scalars["c2_f"], step=1 / 99)
+    linear = linear_step(icp, kvco, ratio, scalars["r_ohm"], scalars["c1_f"], scalars["c2_f"], pole, step=1 / 99)
     predicted = (linear.max() - linear[-1]) / (linear[-1] - linear[0])
     assert 0.1 < predicted < 0.4
     assert overshoot == pytest.approx(predicted, rel=0.3)
@@ -229,6 +255,10 @@ def test_missing_parameter_file_stops_the_model(vvp, tmp_path):
     (lambda text: text.replace("vco 0.900000 4.555281082e+08", "vco 0.900000"), "garbled vco"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vco 0.")), "vco points"),
     (lambda text: "", "lacks"),
+    (lambda text: text.replace("vtoi_pole_hz 5.725900000e+07", "vtoi_pole_hz -5.725900000e+07"), "out of range"),
+    (lambda text: text.replace("vtoi_pole_hz 5.725900000e+07", "vtoi_pole_hz 5.725900000e+14"), "out of range"),
+    (lambda text: text.replace("vtoi_pole_hz 5.725900000e+07", "vtoi_pole_hz fast"), "no number"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vtoi_pole_hz")), "lacks"),
 ])
 def test_garbled_parameter_file_stops_the_model(vvp, tmp_path, change, says):
     with pytest.raises(model.ModelError, match=says):
@@ -304,6 +334,71 @@ def test_filter_elements_reject_swapped_or_odd_readings():
         model.filter_elements(1e3, low, 100e6, complex(-high.real, high.imag))
 
 
+# V-TO-I POLE
+
+GRID = np.geomspace(1e4, 1e10, 241)
+
+
+def first_order(hz, pole_hz, gain=1.0):
+    return gain / np.abs(1 + 1j * hz / pole_hz)
+
+
+def test_pole_of_a_first_order_response():
+    assert model.pole_frequency(GRID, first_order(GRID, 57e6)) == pytest.approx(57e6, rel=2e-3)
+    assert model.pole_frequency(GRID, first_order(GRID, 114e6)) == pytest.approx(114e6, rel=2e-3)
+    assert model.pole_frequency(GRID, first_order(GRID, 1.5e6, gain=0.97)) == pytest.approx(1.5e6, rel=2e-3)
+
+
+def test_pole_after_peaking():
+    # second order with Q = 0.9: |H|^2 = 1/2 where (1 - x^2)^2 + (x / Q)^2 = 2, x = f / f0
+    f0, q = 20e6, 0.9
+    x = GRID / f0
+    response = 1 / np.abs(1 - x ** 2 + 1j * x / q)
+    a = 2 - 1 / q ** 2
+    expected = f0 * math.sqrt((a + math.sqrt(a ** 2 + 4)) / 2)
+    assert response.max() > 1.05
+    assert model.pole_frequency(GRID, response) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("hz, gain, says", [
+    (GRID, np.ones_like(GRID), "does not fall"),
+    (GRID[:100], first_order(GRID[:100], 57e6), "does not fall"),
+    (GRID, first_order(GRID, 57e6)[::-1], "starts below|does not fall"),
+    (GRID[::-1], first_order(GRID, 57e6), "do not rise"),
+    (GRID, np.where(GRID > 1e8, np.nan, 1.0), "not a positive"),
+    (GRID, -first_order(GRID, 57e6), "not a positive"),
+    (GRID[:-1], first_order(GRID, 57e6), "two points"),
+    (GRID[:1], first_order(GRID[:1], 57e6), "two points"),
+])
+def test_pole_rejects_a_bad_response(hz, gain, says):
+    with pytest.raises(model.ModelError, match=says):
+        model.pole_frequency(hz, gain)
+
+
+def test_pole_from_a_written_file(tmp_path):
+    path = tmp_path / "vtoi_n24.txt"
+    path.write_text("".join(f" {f:.10e}  {g:.10e} \n" for f, g in zip(GRID, first_order(GRID, 33.9e6))))
+    assert model.pole_frequency(*model.read_columns(path)) == pytest.approx(33.9e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("text, says", [
+    (" 1.0e4 1.0\n 1.0e5 abc\n", "line 2"),
+    (" 1.0e4 1.0\n 1.0e5 0.9 0.1\n", "line 2"),
+    (" 1.0e4 1.0\n", "fewer than two"),
+    ("", "fewer than two"),
+])
+def test_read_columns_rejects_a_garbled_file(tmp_path, text, says):
+    path = tmp_path / "vtoi.txt"
+    path.write_text(text)
+    with pytest.raises(model.ModelError, match=says):
+        model.read_columns(path)
+
+
+def test_read_columns_needs_the_file(tmp_path):
+    with pytest.raises(model.ModelError, match="no such file"):
+        model.read_columns(tmp_path / "absent.txt")
+
+
 # WAKE-UP
 
 def test_settled_after_an_exponential():
@@ -371,6 +466,55 @@ def test_period_jitter_rejects_a_missing_value(field):
     values[field] = 0.0
     with pytest.raises(model.ModelError, match="positive"):
         model.period_jitter(*values)
+
+
+def test_relative_gain_of_a_linear_current():
+    # 40 uA rising by 0.3 uA per 5 mV: 1.5 /V; a PMOS line that lowers its current reads the negative
+    assert model.relative_gain(39.7e-6, 40.3e-6, 40e-6, 5e-3) == pytest.approx(1.5, rel=1e-9)
+    assert model.relative_gain(40.3e-6, 39.7e-6, 40e-6, 5e-3) == pytest.approx(-1.5, rel=1e-9)
+    assert model.relative_gain(39.7e-6, 40.3e-6, 40e-6, 10e-3) == pytest.approx(0.75, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [(1e-6, 2e-6, 0.0, 5e-3), (1e-6, 2e-6, 1e-6, 0.0), (float("nan"), 2e-6, 1e-6, 5e-3),
+                                    (1e-6, None, 1e-6, 5e-3), (1e-6, "2e-6", 1e-6, 5e-3)])
+def test_relative_gain_rejects_a_missing_value(values):
+    with pytest.raises(model.ModelError, match="bias gain"):
+        model.relative_gain(*values)
+
+
+WIDE = np.geomspace(1e3, 1e12, 181)
+
+
+def test_shared_jitter_of_white_frequency_noise():
+    # the integral of sinc^2(f T) from 0 up is 1 / (2 T), so sigma = sqrt(S T / 2)
+    period, level = 4e-9, 1e-14
+    found = model.shared_jitter(period, WIDE, np.full_like(WIDE, level), 1e3)
+    assert found == pytest.approx(math.sqrt(level * period / 2), rel=2e-3)
+    doubled = model.shared_jitter(2 * period, WIDE, np.full_like(WIDE, level), 1e3)
+    assert doubled / found == pytest.approx(math.sqrt(2), rel=2e-3)
+
+
+def test_shared_jitter_of_a_narrow_band():
+    # S up to 1 MHz and nothing to speak of above, where sinc^2 is 1 within 1e-4: sigma = T sqrt(S (1 MHz - low))
+    hz = np.array([1e3, 1e4, 1e5, 1e6, 1.000001e6, 1e7, 1e9])
+    level = np.array([4e-12, 4e-12, 4e-12, 4e-12, 1e-30, 1e-30, 1e-30])
+    period = 4e-9
+    assert model.shared_jitter(period, hz, level, 1e5) == pytest.approx(period * math.sqrt(4e-12 * 0.9e6), rel=1e-3)
+    assert model.shared_jitter(period, hz, level, 1e3) == pytest.approx(period * math.sqrt(4e-12 * 0.999e6), rel=1e-3)
+
+
+@pytest.mark.parametrize("period, hz, level, low, says", [
+    (4e-9, WIDE, np.full_like(WIDE, 1e-14), 1e2, "outside"),
+    (4e-9, WIDE, np.full_like(WIDE, 1e-14), 1e12, "outside"),
+    (0.0, WIDE, np.full_like(WIDE, 1e-14), 1e3, "positive period"),
+    (4e-9, WIDE, np.full_like(WIDE, -1e-14), 1e3, "not a positive"),
+    (4e-9, WIDE, np.where(WIDE > 1e6, np.nan, 1e-14), 1e3, "not a positive"),
+    (4e-9, WIDE[::-1], np.full_like(WIDE, 1e-14), 1e3, "do not rise"),
+    (4e-9, WIDE[:-1], np.full_like(WIDE, 1e-14), 1e3, "two points"),
+])
+def test_shared_jitter_rejects_a_bad_spectrum(period, hz, level, low, says):
+    with pytest.raises(model.ModelError, match=says):
+        model.shared_jitter(period, hz, level, low)
 
 
 # DECK OUTPUT

@@ -1,11 +1,11 @@
-// Oscillator alone: 100 MHz at 0.3 V to 300 MHz at 0.7 V, rising edges printed at three VCTRL levels.
+// Oscillator alone with an instant V-to-I: 100 MHz at 0.3 V to 300 MHz at 0.7 V, rising edges printed at three VCTRL levels.
 `timescale 1ns / 1fs
 module vco_tb;
 
     logic pd = 1'b1, clk;
-    real  vctrl = 0.5, step_ns = 0.02;
+    real  vctrl = 0.5, step_ns = 0.02, pole_hz = 1e18;
 
-    vco dut (.pd(pd), .vctrl(vctrl), .step_ns(step_ns), .clk(clk));
+    vco dut (.pd(pd), .vctrl(vctrl), .step_ns(step_ns), .pole_hz(pole_hz), .clk(clk));
 
     always @(posedge clk) $display("edge %.6f", $realtime);
 
