@@ -771,6 +771,84 @@ that a cell was drawn.
 - At ff_hot, N = 30 the model read 2.02 us with the pump measured at the N = 20 lock voltage and
   2.34 us at its own; the 1% crossing can fall either side of a slow tail.
 
+### The V-to-I's pole
+
+- Symptom: the margin and the model took the vco's V-to-I as instant. Its bandwidth falls to 1 to
+  3 MHz at the lock voltage at slow mos with fast passives, -40 C and 1.08 V, where its lag at a
+  0.8 MHz crossover takes 15 to 18 deg off the sampled margin (the design review, Review of the
+  landed specification). Neither `loop_margin` nor the model's wake-up could show it.
+- Measure: `model` runs the vco cell alone with PD low and VCTRL from an ideal source at the lock
+  voltage of N = 20, 24 and 30, an AC sweep from 10 kHz to 10 GHz at 40 points a decade. The pole
+  is the first frequency at which v(X) / VCTRL falls 3 dB below its value at 10 kHz, interpolated in
+  log f and dB, so any peaking before it is passed over. A response that never falls 3 dB stops the
+  bench. The pole at the run's N goes into the parameter file as `vtoi_pole_hz`.
+- Margin: the open loop carries the pole as Icp Kvco Z(s) / (N s (1 + s / wv)). The crossover is
+  found with it, and the margin loses atan(fc / fv) beside the half reference period of sampling
+  delay. `pm_deg` has the pole and `pm_no_vtoi_deg` is the same loop with an instant V-to-I; the
+  other N print as `pm_nXX_deg`, `pm_no_vtoi_nXX_deg` and `vtoi_pole_nXX_mhz`.
+- Model: the vco reads its tuning table through a first-order lag of VCTRL at that pole, solved
+  exactly for VCTRL held over each 20 ps step and reset to VSS in power-down, so the wake-up and
+  the lock see the same pole. The pole moves with VCTRL (the input pair's gm grows exponentially,
+  see "V-to-I peaking"), and the model holds the value at the lock voltage. On the way up from VSS
+  the transistors' V-to-I is slower than the model's.
+- Result (`signoff sim signoff/osatune.toml model`, parameters from the extracted core and the
+  schematics):
+
+| Corner, N | vtoi_pole_mhz | pm_deg | pm_no_vtoi_deg | t_settle_us | CPU time |
+|---|---|---|---|---|---|
+| tt, 24 | 57.3 | 53.66 | 54.48 | 2.422 | 59.5 s |
+| tt, 20 | 33.9 | 51.86 | 53.48 | | |
+| tt, 30 | 97.3 | 54.14 | 54.53 | | |
+| ss_cold, 20 | 16.2 | 54.62 | 56.92 | 2.928 | 53.9 s |
+| ss_cold, 24 | 47.4 | 55.91 | 56.59 | 3.526 | 46.5 s |
+| ss_cold, 30 | 110.0 | 55.13 | 55.37 | 4.423 | 49.3 s |
+| ff_hot, 20 | 68.3 | 51.06 | 51.80 | 1.831 | 64.6 s |
+| ff_hot, 24 | 93.0 | 51.34 | 51.80 | 2.228 | 61.6 s |
+| ff_hot, 30 | 122.4 | 50.96 | 51.28 | 2.535 | 61.0 s |
+
+- The pole costs 0.3 to 2.3 deg at the three corners, most at ss_cold, N = 20, where the lock
+  voltage sits lowest. At tt, N = 24 the model settles in 2.422 us against 2.426 us without the pole,
+  3.5% from the 2.34 us of settle_extracted in the README's CI run. The lag adds about 0.8 CPU-s to
+  the Icarus run, and the AC sweeps and the shared noise run about 0.7 CPU-s. The tt run without
+  them took 53.6 CPU-s in the same session, so most of the spread in the table is the machine's
+  load.
+- Not run: the model at slow mos with fast passives, -40 C and 1.08 V, where the review found the
+  slow V-to-I. No configuration holds that crossing yet.
+
+### Shared noise in the jitter estimate
+
+- Symptom: the jitter estimate scaled the noise of one vco_stage, with VBP and VBN from ideal
+  sources, to a period. The noise of the V-to-I and of the bias lines moves the current of every
+  stage together, so it adds as frequency noise and was missing.
+- Method: the stage deck also steps VBP and VBN by 5 mV either side and takes d ln I / dV of the
+  pull-up and pull-down currents (-6.50 /V and 8.22 /V at tt, N = 24). A `.noise` run of the whole
+  vco cell at the lock voltage, with PD low and VCTRL from an ideal source, then reads half of each
+  line's relative current change, summed in the deck by two controlled sources so that the
+  correlation of VBP and VBN is kept. Each stage's rising edge is set by its PMOS and its falling
+  edge by its NMOS, hence the halves. The relative frequency noise S_y is integrated as
+  var(T) / T^2 = integral of S_y(f) sinc^2(f T) df from the loop's crossover, below which the loop
+  removes the vco's own drift, up to 10 GHz, on a fine log grid. The filter's resistor noise on
+  VCTRL is not counted. The two parts are independent, so `jitter_ps` is their root sum of
+  squares, printed beside `jitter_stage_ps` and `jitter_shared_ps`. The rppd check stays.
+- Result, N = 24 (runs of the table above):
+
+| Corner | jitter_stage_ps | jitter_shared_ps | jitter_ps |
+|---|---|---|---|
+| tt | 2.61 | 5.14 | 5.76 |
+| ss_cold | 2.50 | 4.72 | 5.34 |
+| ff_hot | 2.27 | 4.91 | 5.41 |
+
+  At N = 20 the total reads 6.50 ps at ss_cold and 6.75 ps at ff_hot, and at N = 30 4.06 and
+  4.14 ps.
+- The shared part is larger than the stage's own and takes the estimate over the 5 ps of the
+  stretch row at every corner. At tt, N = 24 it is 4.3 ps from 10 to 100 MHz and 2.3 ps from the
+  crossover to 10 MHz, that is the white noise inside the V-to-I's own bandwidth. A noise summary
+  of the same run names MMP and MDN (the VBN branch), MP and the mirror M3 and M4 ahead of the input
+  pair and the resistors. A faster V-to-I widens this band, so it must be checked against this
+  figure. Taken from 10 kHz in place of the crossover, flicker noise lifts the shared part to
+  5.48 ps. The row is open, because the remedy (less noise in the bias branch, or a filter on VBN)
+  lies in the vco cell.
+
 ## Divider flow
 
 ### Power grid on a small core
