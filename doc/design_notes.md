@@ -842,9 +842,9 @@ that a cell was drawn.
   4.14 ps.
 - The shared part is larger than the stage's own and takes the estimate over the 5 ps of the
   stretch row at every corner. At tt, N = 24 it is 4.3 ps from 10 to 100 MHz and 2.3 ps from the
-  crossover to 10 MHz, that is the white noise inside the V-to-I's own bandwidth. A noise summary
-  of the same run names MMP and MDN (the VBN branch), MP and the mirror M3 and M4 ahead of the input
-  pair and the resistors. A faster V-to-I widens this band, so it must be checked against this
+  crossover to 10 MHz, that is the white noise inside the V-to-I's own bandwidth. The same deck
+  run by hand with a noise summary (crossover to 240 MHz) puts MMP and MDN (the VBN branch), MP and
+  the mirror M3 and M4 ahead of the input pair and the resistors. A faster V-to-I widens this band, so it must be checked against this
   figure. Taken from 10 kHz in place of the crossover, flicker noise lifts the shared part to
   5.48 ps. The row is open, because the remedy (less noise in the bias branch, or a filter on VBN)
   lies in the vco cell.
