@@ -1,6 +1,7 @@
 """Power of the locked loop at N x 10 MHz, from a vco search and one run of the macro."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,15 +19,19 @@ FINE_STEP_V = 0.01
 FINE_STEPS = 1                  # on each side of the coarse estimate
 
 # LOOP RUN
-PD_FALL_S = 1e-9
-WINDOW_START_S = 0.5e-6         # after PD falls
+START_S = 0.0
+WINDOW_START_S = 0.5e-6
 WINDOW_S = 1e-6
+# With the counter cleared, the first feedback edge follows about 30.5 vco periods after the ring starts
+FIRST_FEEDBACK_PERIODS = 30.5
+RING_START_NODE = "v(xdut.xvco.n1)"
+FLOP = re.compile(r"(?im)^x\S+\s+(\S+)\s.*\ssg13g2_dfrbp\w*\s*$")
 # Caps of 0.2 and 1 ns stopped the run with 'timestep too small' while the pump wakes up, at times that
 # moved with every option tried. A cap of 50 ps runs through.
 MAX_STEP_S = 50e-12
 LINES = ("v(xdut.iref)", "v(xdut.icp)", "v(xdut.xcp.vbn)")
 LINE_SHARE = 0.01                # of the supply
-LOCK_TOLERANCE = 0.02          # a count off by one reads 4% at N = 25
+LOCK_TOLERANCE = 0.01
 
 
 class PowerError(ValueError):
@@ -98,8 +103,19 @@ def mean_frequency(time, clock, supply, start, stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def figures(vectors, supply, ratio, start=PD_FALL_S + WINDOW_START_S, span=WINDOW_S):
-    """Power, VCTRL drift, output frequency and the pump lines' settling, from the loop run's vectors."""
+def period_frequencies(time, clock, supply, start, stop, period):
+    """Mean frequency of the rising crossings inside each whole period from start to stop."""
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise PowerError(f"no whole period of {period:g} s between {start:g} and {stop:g} s")
+    return np.array([mean_frequency(time, clock, supply, start + k * period, start + (k + 1) * period)
+                     for k in range(count)])
+
+
+def figures(vectors, supply, ratio, start=START_S + WINDOW_START_S, span=WINDOW_S):
+    """Power, VCTRL drift, output frequency and the pump lines' settling, from the loop run's vectors.
+
+    CLKOUT must lie within LOCK_TOLERANCE of N x 10 MHz in every reference period of the window."""
     try:
         time, current, vctrl, clock = (vectors[name] for name in ("time", "i(vdd)", "v(xdut.vctrl)", "v(clkout)"))
         lines = {name: vectors[name] for name in LINES}
@@ -112,10 +128,13 @@ def figures(vectors, supply, ratio, start=PD_FALL_S + WINDOW_START_S, span=WINDO
     drift = period_means(time, vctrl, stop - period, stop, period)[0] - period_means(time, vctrl, start, start + period, period)[0]
     frequency = mean_frequency(time, clock, supply, start, stop)
     target = ratio * REFERENCE_HZ
-    if abs(frequency / target - 1) > LOCK_TOLERANCE:
-        raise PowerError(f"CLKOUT runs at {frequency / 1e6:.2f} MHz in the window, not at {target / 1e6:g} MHz")
-    settled = {name: settled_after(time, values, PD_FALL_S, stop, period, LINE_SHARE * supply) for name, values in lines.items()}
-    late = [name for name, after in settled.items() if PD_FALL_S + after > start]
+    deviation = np.abs(period_frequencies(time, clock, supply, start, stop, period) / target - 1)
+    if deviation.max() > LOCK_TOLERANCE:
+        worst = int(np.argmax(deviation))
+        raise PowerError(f"CLKOUT runs {100 * deviation[worst]:.2f}% off {target / 1e6:g} MHz in the reference period "
+                         f"from {(start + worst * period) * 1e6:.2f} us")
+    settled = {name: settled_after(time, values, START_S, stop, period, LINE_SHARE * supply) for name, values in lines.items()}
+    late = [name for name, after in settled.items() if START_S + after > start]
     if late:
         raise PowerError("the window opens before {} settled ({})".format(
             ", ".join(late), ", ".join(f"{settled[name] * 1e6:.2f} us" for name in late)))
@@ -123,6 +142,7 @@ def figures(vectors, supply, ratio, start=PD_FALL_S + WINDOW_START_S, span=WINDO
         "p_mw": supply_power(time, current, supply, start, stop) * 1e3,
         "vctrl_moved_mv": drift * 1e3,
         "f_out_mhz": frequency / 1e6,
+        "f_dev_max_pct": 100 * deviation.max(),
         "lines_up_us": max(settled.values()) * 1e6,
     }
 
@@ -133,11 +153,20 @@ def fine_levels(estimate, step=FINE_STEP_V, steps=FINE_STEPS):
     return [round(estimate + step * k, 4) for k in range(-steps, steps + 1)]
 
 
-def loop_deck(header, netlist, temp, supply, ratio, vlock, max_step=MAX_STEP_S):
-    """The macro with the divider gates, started at the lock voltage with REF in phase with the first FB edge."""
-    stop = PD_FALL_S + WINDOW_START_S + WINDOW_S
-    first_edge = PD_FALL_S + ratio / TARGET_HZ
+def flop_outputs(text):
+    """Output nets of the kit flip-flops in a gate netlist, in netlist order."""
+    found = FLOP.findall(text)
+    if not found:
+        raise PowerError("the gate netlist holds no sg13g2_dfrbp flip-flop")
+    return found
+
+
+def loop_deck(header, netlist, temp, supply, ratio, vlock, flops, max_step=MAX_STEP_S):
+    """The macro with the divider gates, started in lock with REF in phase with the first FB edge."""
+    stop = START_S + WINDOW_START_S + WINDOW_S
+    first_edge = START_S + FIRST_FEEDBACK_PERIODS / TARGET_HZ
     saved = " ".join(("i(vdd)", "v(xdut.vctrl)", "v(clkout)") + LINES)
+    cleared = " ".join(f"v(xdut.xdiv.{net})=0" for net in flops)
     return "\n".join([
         f"* power at lock, N = {ratio}, divider as gates",
         f".include {header}", f".include {netlist}",
@@ -148,20 +177,25 @@ def loop_deck(header, netlist, temp, supply, ratio, vlock, max_step=MAX_STEP_S):
         f"vdd VDD 0 {supply}",
         f"vbench VBENCH 0 {supply}",
         "",
+        "* LOCKED START",
+        "* PD stays low, so no wake-up runs: the operating point holds the bias, trim and pump lines at their",
+        "* settled levels and VCTRL and C1 at the searched voltage. Every flip-flop of the divider starts",
+        "* cleared, the pfd starts with UP and DN low, and one ring node is set to start the ring. The first",
+        "* reference edge is placed on the first feedback edge.",
+        "vpd pdsrc 0 0",
+        "xpdbuf PD pdsrc VBENCH 0 sg13g2_buf_1",
+        f".ic v(xdut.vctrl)={vlock:.5f} v(xdut.xlpf.nz)={vlock:.5f}",
+        f".ic {cleared}",
+        f".ic v(xdut.up)=0 v(xdut.dn)=0 {RING_START_NODE}={supply}",
+        "",
         "* REFERENCE",
         f"vref refsrc 0 pulse(0 {supply} {first_edge - 0.25e-9:.6g} 0.5n 0.5n 49.5n 100n)",
         "xrefbuf REF refsrc VBENCH 0 sg13g2_buf_1",
-        "",
-        "* POWER-DOWN",
-        "* A pulse of 1 ns resets the divider, pfd and ring, and is too short to drain the filter",
-        f"vpd pdsrc 0 pwl(0 {supply} {PD_FALL_S:.6g} {supply} {PD_FALL_S + 0.1e-9:.6g} 0)",
-        "xpdbuf PD pdsrc VBENCH 0 sg13g2_buf_1",
         f".include {ROOT}/benches/pins.inc",
         "",
         "* MACRO AND CLOCK TREE",
         "xdut VDD 0 REF PD N0 N1 N2 N3 N4 TRIM0 TRIM1 TRIM2 CLKOUT osatune",
         "ctree CLKOUT 0 200f",
-        f".ic v(xdut.vctrl)={vlock:.5f} v(xdut.xlpf.nz)={vlock:.5f}",
         "",
         ".option method=gear",
         f".save {saved}",
@@ -206,9 +240,10 @@ def main():
     try:
         supply, temp = float(supply), float(temp)
         ratio = int(round(float(os.environ.get("SIGNOFF_N", RATIO))))
+        flops = flop_outputs(Path(ROOT, "build", "gates", "divider.spice").read_text())
         vlock = search(folder, header, netlist, temp, supply)
         print(f"vctrl_start_v = {vlock:.4f}", flush=True)
-        run(folder, "loop", loop_deck(header, netlist, temp, supply, ratio, vlock), temp)
+        run(folder, "loop", loop_deck(header, netlist, temp, supply, ratio, vlock, flops), temp)
         found = figures(read_raw(Path(folder, "loop.raw")), supply, ratio)
     except (PowerError, TrimError, OSError, ValueError) as error:
         print(f"power: {error}", file=sys.stderr)

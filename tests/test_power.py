@@ -13,7 +13,7 @@ def square(time, hz, supply=SUPPLY, phase=0.3):
 
 def loop_vectors(stop=None, hz=250e6, amps=-250e-6, line_step_s=0.3e-6):
     """A locked run: steady supply current, a 250 MHz CLKOUT, VCTRL rising 10 mV over the window, lines that step once."""
-    start = power.PD_FALL_S + power.WINDOW_START_S
+    start = power.START_S + power.WINDOW_START_S
     stop = stop or start + power.WINDOW_S
     time = np.arange(0, stop + STEP / 2, STEP)
     vctrl = 0.5 + 0.01 * np.clip((time - start) / power.WINDOW_S, 0, 1)
@@ -114,8 +114,36 @@ def test_figures_of_a_locked_run():
 
 
 def test_figures_reject_a_run_off_lock():
-    with pytest.raises(power.PowerError, match="not at 250"):
-        power.figures(loop_vectors(hz=260e6), SUPPLY, 25)
+    with pytest.raises(power.PowerError, match="off 250"):
+        power.figures(loop_vectors(hz=252.6e6), SUPPLY, 25)
+
+
+def test_figures_take_a_run_just_inside_one_percent():
+    found = power.figures(loop_vectors(hz=252.4e6), SUPPLY, 25)
+    assert found["f_dev_max_pct"] == pytest.approx(0.96, abs=0.02)
+
+
+def test_figures_reject_one_reference_period_off_lock():
+    vectors = loop_vectors()
+    time = vectors["time"]
+    start = power.START_S + power.WINDOW_START_S
+    # one period 3% fast near the end of the window, the mean over the window still within 1%
+    fast = (time >= start + 0.8e-6) & (time < start + 0.9e-6)
+    phase = np.cumsum(np.where(fast, 1.03 * 250e6, 250e6)) * STEP
+    vectors["v(clkout)"] = np.where((phase + 0.3) % 1 < 0.5, SUPPLY, 0.0)
+    with pytest.raises(power.PowerError, match="from 1.30 us"):
+        power.figures(vectors, SUPPLY, 25)
+
+
+def test_period_frequencies_find_the_fast_period_in_either_order():
+    time = np.arange(0, 0.4e-6 + STEP / 2, STEP)
+    for fast_period in (0, 2):
+        fast = (time >= fast_period * 100e-9) & (time < (fast_period + 1) * 100e-9)
+        phase = np.cumsum(np.where(fast, 260e6, 250e6)) * STEP
+        clock = np.where((phase + 0.3) % 1 < 0.5, SUPPLY, 0.0)
+        found = power.period_frequencies(time, clock, SUPPLY, 0, 0.4e-6, 100e-9)
+        assert np.argmax(found) == fast_period
+        assert found[fast_period] == pytest.approx(260e6, rel=2e-3)
 
 
 def test_figures_reject_a_window_before_the_lines_settle():
@@ -141,15 +169,35 @@ def test_fine_levels_straddle_the_estimate():
     assert power.fine_levels(0.493) == pytest.approx([0.483, 0.493, 0.503])
 
 
+GATES = """.subckt divider clk pd n_0 n_1 n_2 n_3 n_4 fb VDD VSS
+x_41_ _00_ count_0 _19_ VDD VSS sg13g2_nor2_1
+xcount_0__DFF_PP0_ count_0 clknet_1_0__leaf_clk _01_ _06_ VDD VSS sg13g2_dfrbpq_1
+xfb__DFF_PP0_ net7 clknet_1_1__leaf_clk _00_ _06_ VDD VSS sg13g2_dfrbpq_1
+xoutput7 fb net7 VDD VSS sg13g2_buf_1
+.ends divider
+"""
+
+
+def test_flop_outputs_are_the_q_nets():
+    assert power.flop_outputs(GATES) == ["count_0", "net7"]
+
+
+def test_flop_outputs_need_a_flip_flop():
+    with pytest.raises(power.PowerError, match="no sg13g2_dfrbp"):
+        power.flop_outputs(GATES.replace("sg13g2_dfrbpq_1", "sg13g2_inv_1"))
+
+
 def test_loop_deck_starts_at_lock_with_ref_in_phase():
-    deck = power.loop_deck("header.spice", "cells.spice", 27, SUPPLY, 25, 0.49321)
+    deck = power.loop_deck("header.spice", "cells.spice", 27, SUPPLY, 25, 0.49321, ["count_0", "net7"])
     assert ".ic v(xdut.vctrl)=0.49321 v(xdut.xlpf.nz)=0.49321" in deck
-    assert "pulse(0 1.2 1.0075e-07 " in deck
+    assert ".ic v(xdut.xdiv.count_0)=0 v(xdut.xdiv.net7)=0" in deck
+    assert "pulse(0 1.2 1.2175e-07 " in deck
+    assert "vpd pdsrc 0 0" in deck
     assert ".param n=25" in deck
 
 
 def test_loop_deck_simulates_the_routed_divider():
-    deck = power.loop_deck("header.spice", "cells.spice", 27, SUPPLY, 25, 0.49321).splitlines()
+    deck = power.loop_deck("header.spice", "cells.spice", 27, SUPPLY, 25, 0.49321, ["net7"]).splitlines()
     assert f".include {power.ROOT}/build/gates/divider.spice" in deck
     assert not [line for line in deck if "synth" in line]
 

@@ -629,6 +629,18 @@ that a cell was drawn.
 - Not fixed in the pump yet. The `power` bench prints the CLKOUT frequency and the drift of VCTRL
   in its window and refuses a run more than 2% off N x 10 MHz. With the vco of the rppd and rsil
   V-to-I, CLKOUT averages 248.2 MHz in the window, so the power figure reads about 0.7% low.
+- The kick leaves the divider's output about two thirds of a reference period ahead, and the loop
+  takes several microseconds to give it back at 1% slow, so a longer run would not reach lock
+  within the bench's budget.
+- Fix in the bench: the `power` run no longer pulses PD. PD is low from the operating point, which
+  holds the bias, trim and pump lines at their settled levels, VCTRL and C1 start at the searched
+  voltage, every flip-flop of the routed divider starts cleared by `.ic` (the Q nets are read from
+  the gate netlist, so a renamed register fails the bench), the pfd starts with UP and DN low, and
+  one ring node starts the ring. The first reference edge is placed 30.5 vco periods in, on the
+  first feedback edge. The bench now refuses a run in which any reference period of the window is
+  more than 1% off N x 10 MHz. At tt (signoff sim, schematic vco, extracted core) CLKOUT averages
+  249.97 MHz, the worst period is 0.11% off, VCTRL moves by 0.7 mV, and the power reads 0.414 mW
+  against 0.411 mW in the old window. The run costs the same (505 CPU-s).
 
 ### Power search and the time step
 
