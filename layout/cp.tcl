@@ -150,7 +150,8 @@ set nswitch {
     {sg13_lv_nmos 5 0.13 1 SND DN VSS}
     {sg13_lv_nmos 1.5 0.13 1 VBN DNB SND}
     {sg13_lv_nmos 1 0.13 1 OUT PD VSS}
-    {sg13_lv_nmos 1 0.13 1 SNX DNB VSS}
+    {sg13_lv_nmos 1 0.13 1 SNX DNB SNY}
+    {sg13_lv_nmos 2 0.13 1 SNY PDB VSS}
     {sg13_lv_nmos 2 0.13 1 VDD DN SNX}
     {sg13_lv_nmos 5.6 8 1 SNX VBN SNX}}
 
@@ -168,7 +169,8 @@ set pswitch {
     {sg13_lv_pmos 8 0.13 1 SPU UPB VDD}
     {sg13_lv_pmos 8 0.13 1 SPL VSS VDD}
     {sg13_lv_pmos 2 0.13 1 ICP UP SPU}
-    {sg13_lv_pmos 2 0.13 1 SPX UP VDD}
+    {sg13_lv_pmos 4 0.13 1 SPY PD VDD}
+    {sg13_lv_pmos 2 0.13 1 SPX UP SPY}
     {sg13_lv_pmos 1 0.13 1 VSS UPB SPX}
     {sg13_lv_pmos 10 1.5 1 SPX ICP SPX}}
 
@@ -302,7 +304,7 @@ proc spread {wanted} {
     return $places
 }
 
-set nets {VSS VDD PD UP UPB DN DNB ICP OUT VBN SPD SPL SPU SNL SND PDB BT BS KC SNX SPX}
+set nets {VSS VDD PD UP UPB DN DNB ICP OUT VBN SPD SPL SPU SNL SND PDB BT BS KC SNX SPX SNY SPY}
 foreach net $nets {set first($net) 1e9; set last($net) -1e9; set low($net) 1e9; set high($net) -1e9}
 foreach key [array names span] {
     lassign $key net y

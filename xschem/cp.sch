@@ -216,7 +216,7 @@ T {down charge dummy, gate on VBN, channel on while the pump is off. It gives ba
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2340 0 0 {name=M32 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 2310 0 0 {name=l157 sig_type=std_logic lab=SNX}
 C {lab_pin.sym} 580 2340 0 0 {name=l158 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 620 2370 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 2370 0 0 {name=l159 sig_type=std_logic lab=SNY}
 C {lab_pin.sym} 620 2340 0 0 {name=l160 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2340 0 0 {name=M33 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 2310 0 0 {name=l161 sig_type=std_logic lab=VDD}
@@ -236,8 +236,20 @@ C {lab_pin.sym} 1480 2340 0 0 {name=l170 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 1520 2370 0 0 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 2340 0 0 {name=l172 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2340 0 0 {name=M36 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1820 2310 0 0 {name=l173 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 2310 0 0 {name=l173 sig_type=std_logic lab=SPY}
 C {lab_pin.sym} 1780 2340 0 0 {name=l174 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 1820 2370 0 0 {name=l175 sig_type=std_logic lab=SPX}
 C {lab_pin.sym} 1820 2340 0 0 {name=l176 sig_type=std_logic lab=VDD}
 T {drive the up dummy: to VDD on UP (2u) and to one threshold above VSS on UPB (1u). Both are PMOS, so UP and UPB stay within the PMOS switch row} 1440 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2620 0 0 {name=M37 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 2590 0 0 {name=l177 sig_type=std_logic lab=SNY}
+C {lab_pin.sym} 580 2620 0 0 {name=l178 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 620 2650 0 0 {name=l179 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 2620 0 0 {name=l180 sig_type=std_logic lab=VSS}
+T {cuts the down dummy's driver in power-down, where M33 would leak through M32 to VSS. Twice M32 (2u), so the pull-down after a pulse keeps most of its strength} 540 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2620 0 0 {name=M38 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 2650 0 0 {name=l181 sig_type=std_logic lab=SPY}
+C {lab_pin.sym} 1780 2620 0 0 {name=l182 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1820 2590 0 0 {name=l183 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 2620 0 0 {name=l184 sig_type=std_logic lab=VDD}
+T {cuts the up dummy's driver in power-down, where M35 would leak from SPX held at VDD by M36. Twice M36 (4u), so the pull-up after a pulse keeps most of its strength} 1740 2680 0 0 0.2 0.2 {}
