@@ -32,12 +32,11 @@ vspfd SPFD 0 {vdd}
 vsvco SVCO 0 {vdd}
 vsdrive SDRIVE 0 {vdd}
 vsdiv SDIV 0 {vdd}
-xspdinv sPDB PD SREF 0 sg13g2_inv_1
-xsrefgate sREFG REF sPDB SREF 0 sg13g2_and2_1
+xsrefgate SREF 0 REF PD sREFG refgate
 xsbias SBIAS 0 PD sIREF bias
 xsitrim SITRIM 0 PD sIREF TRIM0 TRIM1 TRIM2 sICP itrim
 xscp SCP 0 PD sUP sUPB sDN sDNB sICP sVCTRL cp
-xslpf sVCTRL 0 lpf
+xslpf sVCTRL 0 PD lpf
 xspfd SPFD 0 PD sREFG sFB sUP sUPB sDN sDNB pfd
 xsvco SVCO 0 PD sVCTRL sCKV vco
 xsdrive1 sCKOUTA sCKV SDRIVE 0 sg13g2_buf_2

@@ -9,6 +9,8 @@ C {iopin.sym} -400 -200 0 0 {name=p1 lab=VCTRL}
 C {lab_pin.sym} -400 -200 0 1 {name=l1 sig_type=std_logic lab=VCTRL}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {lab_pin.sym} -400 -170 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {ipin.sym} -400 -140 0 0 {name=p3 lab=PD}
+C {lab_pin.sym} -400 -140 0 1 {name=l21 sig_type=std_logic lab=PD}
 T {ZERO RESISTOR} -120 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -100 -150 0 0 {name=R1
 w=1e-6
@@ -98,3 +100,15 @@ spiceprefix=X
 C {lab_pin.sym} 520 -180 0 1 {name=l17 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 520 -120 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {1.25 pF, C1/C2 = 44 for about 51 deg sampled margin over 435 to 585 MHz/V, top plate on VCTRL} 580 -170 0 0 0.2 0.2 {}
+T {POWER-DOWN DISCHARGE} 800 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -150 0 0 {name=M1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 840 -180 0 1 {name=l22 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 800 -150 0 0 {name=l23 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 840 -120 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 -150 0 1 {name=l25 sig_type=std_logic lab=VSS}
+T {empties C1 in power-down, about 25 to 45 ns a time constant, so a short gap between frames leaves no charge behind R. 2u at the shortest length: longer devices of this kit leak more, and 2u leaks 3.3 nA at ff_hot with 0.9 V on NZ, 1.5e-4 of the 22 uA pump current} 880 -170 0 0 0.2 0.2 {}
+T {WIRE LOAD} 800 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 820 50 0 0 {name=CW1 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 820 20 0 1 {name=l26 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 820 80 0 1 {name=l27 sig_type=std_logic lab=VSS}
+T {NZ runs from the end of R along the seven C1 units, about 260 um at 0.15 fF/um} 880 30 0 0 0.2 0.2 {}
