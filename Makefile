@@ -91,6 +91,15 @@ build/reduced/%.spice: build/layout/%.gds osatune/reduce.py $(NETLISTS) $(VENV)/
 wake: all venv
 	$(VENV_PATH) signoff sim signoff/osatune.toml pll --corner tt --at n=25
 
+# SHORT GAP
+# Outside CI: one loop run at tt, N = 30, that wakes a second time after PD is high for GAP
+GAP ?= 1e-7
+
+.PHONY: pdgap
+
+pdgap: all venv
+	$(VENV_PATH) signoff sim signoff/pdgap.toml pdgap --corner tt --at gap=$(GAP)
+
 # CHECKS
 test: all venv
 	@echo "signoff/pending (open items, one a line):"; cat signoff/pending
