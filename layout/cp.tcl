@@ -142,6 +142,7 @@ set pair_n [list $G $N $M $M $N $G]
 
 set nswitch {
     {sg13_lv_nmos 0.15 12 1 BT VDD VSS}
+    {sg13_lv_nmos 0.5 0.13 1 BT PD VSS}
     {sg13_lv_nmos 4 0.5 1 ICP BT BS}
     {sg13_lv_nmos 4 0.13 1 BS PDB VSS}
     {sg13_lv_nmos 0.5 0.13 1 PDB PD VSS}

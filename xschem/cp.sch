@@ -253,3 +253,9 @@ C {lab_pin.sym} 1780 2620 0 0 {name=l182 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1820 2590 0 0 {name=l183 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 2620 0 0 {name=l184 sig_type=std_logic lab=VDD}
 T {cuts the up dummy's driver in power-down, where M35 would leak from SPX held at VDD by M36. Twice M36 (4u), so the pull-up after a pulse keeps most of its strength} 1740 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2620 0 0 {name=M39 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 2590 0 0 {name=l185 sig_type=std_logic lab=BT}
+C {lab_pin.sym} 1180 2620 0 0 {name=l186 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1220 2650 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2620 0 0 {name=l188 sig_type=std_logic lab=VSS}
+T {clamps BT to VSS in power-down. PD rising kicks BT about 0.25 V below VSS through the timer capacitor, and M28 alone needs some 0.3 us to bring it back, so a shorter gap weakened the next boost. 0.5u empties it in a few ns and adds under 1 fF to BT} 1140 2680 0 0 0.2 0.2 {}
