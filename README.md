@@ -25,10 +25,11 @@ state (VCTRL at VSS, divider reset) and settles to N x 10 MHz.
 The core (bias, itrim and cp) is drawn in Magic. The loop and pump benches simulate Magic's
 extraction of it with parallel fingers merged and shorted dummies dropped (`make reduced`, the same
 circuit with 65 devices in place of 199); `signoff/core.toml` judges the drawn cells on Magic's own
-extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads. Every figure
-below comes from one whole `signoff run signoff/osatune.toml` in the CI run of commit 2aca3f8 on a
-clean clone with an empty HOME, which ended SIGNOFF PASS (the commits since change documents
-only). "Extracted core" means bias, itrim and cp from their reduced extraction; "rest
+extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads, and the top
+level carries estimated loads on the nets between the blocks. Every figure in the first two
+tables comes from one whole `signoff run signoff/osatune.toml` in the CI run of commit 2aca3f8 on
+a clean clone with an empty HOME, which ended SIGNOFF PASS. The changes after it are listed, with
+the rows rerun on them, below the tables. "Extracted core" means bias, itrim and cp from their reduced extraction; "rest
 schematic" means the vco, lpf and pfd from their schematics. The `model` rows come from the
 real-number model. A row not met would be listed in `signoff/pending`, which holds only the
 lock-detect output that the specification leaves to later work.
@@ -73,6 +74,25 @@ The project's own rows:
 | pfd_release (latch outputs when RST falls) | 0.1 V | 0.5 mV | below 0 V | 2.4 mV | `pfd` | schematic |
 | layout_rules (LU.b, wide-metal spacing) | 0 | 0 in bias, itrim and cp | | | `rules`, `signoff/core.toml` | layout (GDS) |
 
+Since that CI run the pump's charge-dummy drivers and its wake-up timer node are switched by PD,
+the filter empties C1 through an NMOS in power-down, REF passes through the kit's clock gate, and
+the top level carries wire loads. These rows were rerun on that tree with `signoff sim` (one bench
+at the corners shown), with the extracted core and the rest schematic:
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| settle, N = 25 | 8 us | 2.42 us | | | `pll` |
+| period_pp, N = 25 | 2% | 0.13% | | | `pll` |
+| pump_pulse | 10% | 2.1% | 8.1% | 1.2% | `cppulse` |
+| pump_kick | 10 fC | 3.5 fC | 1.7 fC | 7.1 fC | `cpkick` |
+| pump_wake | 5% | 2.3% | 4.3% | 4.1% | `cpwake` |
+| pd_current | 1 uA | | | 0.847 uA | `pdcurrent` |
+| ref_extra_edges, ref_missing_edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `refgate` |
+| pd_high_min (reported), N = 30 | | 0.1 us | | | `pdgap`, `signoff/pdgap.toml` |
+
+The crossing ss_cold_high reads pump_pulse 9.45% (`signoff/crossings.toml`). The clock gate's
+input stage raised the power-down current by 184 nA at ff_hot, because REF keeps toggling it.
+
 The drawn cells pass the kit's DRC with zero errors and match their schematics in LVS
 (`signoff run signoff/core.toml`). The power run found VCTRL = 0.524 V for 250 MHz, and CLKOUT
 averaged 248.2 MHz in its window, because the pump's wake-up boost kicks VCTRL on the first
@@ -110,13 +130,13 @@ beside the range 3 to 31.
 |---|---|---|
 | `bias` | xschem, drawn | weak-inversion beta multiplier (K = 4, rppd), start-up branch, PD gating; about 10 uA into itrim |
 | `itrim` | xschem, drawn | cascoded NMOS mirror bank with 1x, 2x and 4x trim legs; sinks ICP from the cp |
-| `cp` | xschem, drawn | source-switched pump, two matched pairs in common centroid, reservoir capacitors on the mirror gates, charge dummies that give each gate line back what its source takes on a pulse, reset-kick compensation, gate-line wake-up boost, OUT held at VSS in PD |
-| `lpf` | xschem | R = 12 kOhm (rppd), C1 = 55 pF, C2 = 1.25 pF (cap_cmim) |
+| `cp` | xschem, drawn | source-switched pump, two matched pairs in common centroid, reservoir capacitors on the mirror gates, charge dummies that give each gate line back what its source takes on a pulse, reset-kick compensation, gate-line wake-up boost, OUT held at VSS and the dummy drivers and boost timer switched off in PD |
+| `lpf` | xschem | R = 12 kOhm (rppd), C1 = 55 pF, C2 = 1.25 pF (cap_cmim), an NMOS that empties C1 in power-down |
 | `vco_stage` | xschem | current-starved inverter with wide switches |
 | `vco` | xschem | V-to-I that holds VCTRL across rppd and rsil in series through a local loop, three stages, level restorer, PD gating |
 | `pfd` | xschem (typed out by `xschem/pfd_sch.py`) | two latches set through an AOI21 window gate, one-stage reset through a compensated RC delay, a reset line that holds itself until both latches have reset, PD hold; 50 devices |
 | `divider` | `rtl/divider.sv` | five-bit counter loading 32 - N, terminal count registered one state early |
-| `osatune` | `spice/osatune.spice` | top level: REF gate, blocks, kit-cell clock driver and divider port buffers |
+| `osatune` | `spice/osatune.spice` | top level: REF clock gate (`refgate`), blocks, estimated wire loads between them, kit-cell clock driver and divider port buffers |
 | model | `model/*.sv` | real-number loop model (pfd, pump, filter, vco and the divider RTL) run in Icarus by the `model` bench, with every parameter measured on the blocks at the corner |
 
 The drawn cells are typed in Magic Tcl (`layout/bias.tcl`, `layout/itrim.tcl`, `layout/cp.tcl`)
@@ -144,6 +164,7 @@ signed off. Rows not met yet are listed with their reasons in `signoff/pending`,
 | `make wake` | the main job: builds what it needs, then one wake-up at typical, N = 25, printing `t_settle_us` |
 | `make test` | builds netlists, the divider vvp files, the gate netlist and the layouts, runs pytest, then `signoff run` on `signoff/osatune.toml`, `signoff/core.toml` and `signoff/crossings.toml` (the CI command) |
 | `make flow-sweep` | outside CI: the divider's flow at falling clock periods, table in `build/flow/sweep.md` (recorded in `doc/flow.md`) |
+| `make pdgap` | outside CI: one loop run at tt, N = 30, with a second wake-up after PD is high for `GAP` seconds (default 1e-7) |
 | `signoff sim signoff/osatune.toml BENCH --corner CORNER` | any one bench at one corner (after `make all venv`, with `build/venv/bin` first on PATH) |
 
 `.ci/run` installs what these need and calls `make test`.

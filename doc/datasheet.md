@@ -9,8 +9,9 @@ current-starved ring through a V-to-I. A five-bit counter divides the ring's clo
 phase detector. The blocks are listed in Osatune (Blocks).
 
 Between frames PD is held high and the macro is dark, with no DC path in any block. When PD
-falls, the loop starts from a known state (VCTRL at VSS, divider reset) and settles to
-N x 10 MHz within a few microseconds.
+falls after being high for at least 0.1 us, the loop starts from a known state (VCTRL and the
+filter at VSS, divider reset) and settles to N x 10 MHz within a few microseconds. REF reaches the
+phase detector through a clock gate, so only whole reference pulses pass when PD changes.
 
 ## Ports
 
@@ -122,6 +123,7 @@ vco's 471 MHz at the top of the control window.
 | bias_startup | reference to 90% of its current, worst of every start | 0.29 us | 0.29 us | 0.47 us | at most 1 us | `bias` | extracted |
 | pump_wake | ICP and VBN 0.5 us after PD falls, against their final level | 2.2% | 2.2% | 4.4% | at most 5% | `cpwake` | extracted |
 | divider_reset | output bits unknown after reset | | 0 | | 0 | `divider` | RTL |
+| pd_high_min | shortest PD-high time after which the wake-up repeats the first (settle within 3%), N = 30 | | 0.1 us | | reported | `pdgap` | extracted |
 
 Settling is judged on the mean frequency of every window of N output periods. The slowest case
 is ss_cold at N = 30, where the loop overshoots to about 325 MHz before it settles.
@@ -143,11 +145,18 @@ The loop rows above are simulated with the pump current of each corner's own tem
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| pd_current | supply current, divider included, ff_hot | | | 0.668 uA | at most 1 uA | `pdcurrent` | extracted, gates |
+| pd_current | supply current, divider included, ff_hot | | | 0.847 uA | at most 1 uA | `pdcurrent` | extracted, gates |
 | pfd_pd_hold | highest UP or DN while REF and FB toggle | 0.03 mV | 0.05 mV | 0.05 mV | at most 0.1 V | `pfd` | schematic |
+| ref_extra_edges | edges into the pfd that REF did not make, PD falling with REF high and low | 0 | 0 | 0 | 0 | `refgate` | kit cells, schematic |
 
 Power-down current is given at ff_hot alone, as the specification gives it. In power-down
-CLKOUT is low and VCTRL is held at VSS.
+CLKOUT is low and VCTRL and the filter are held at VSS.
+
+Three rows come from runs after the CI run above, on the changes that followed it (design notes,
+Top level, Pump and trim, Oscillator and filter): pd_high_min from `signoff sim signoff/pdgap.toml
+pdgap --corner tt --at gap=1e-7` (outside CI), ref_extra_edges from `signoff sim
+signoff/osatune.toml refgate`, and pd_current, which reads 0.847 uA at ff_hot in `signoff sim
+signoff/osatune.toml pdcurrent --corner ff_hot` with the clock gate on REF.
 
 ## Curves
 

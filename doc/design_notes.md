@@ -279,6 +279,45 @@ that a cell was drawn.
   6% (the diode and the output see different drain voltages), which would move the locked trim
   codes, and ss_cold_high still read -15%.
 
+### Charge-dummy drivers in power-down
+
+- Symptom: in power-down, with DN low and DNB high, M32 holds SNX at VSS while M33 has the whole
+  supply across it, and M36 holds SPX at VDD while M35 does. Their leakage had been put at about
+  70 nA at ff_hot.
+- Measured: cp and lpf alone in power-down at ff_hot (the header of `pdcurrent`, reduced
+  extraction) read 4.3 nA through M33, 4.2 nA through M35 and 37.8 nA for the whole pump. With
+  itrim on ICP the pump's supply reads about 69 nA more, because M23 parks ICP at VDD and the off
+  mirror bank of itrim leaks from it. That path, not the drivers, is most of the pump's share
+  in `pdcurrent`, and it is left as it is.
+- Fix: M37 (2 um NMOS on PDB) under M32 and M38 (4 um PMOS on PD) above M36, each twice the
+  driver it serves so that the pull after a pulse keeps most of its strength. Both go in the
+  switch row of their own type. In power-down each off driver is now stacked with an off switch:
+  SNX rises to 67 mV and SPX falls by 24 mV, and the two drivers leak 0.7 and 2.3 nA.
+- Result (reduced extraction, `signoff sim signoff/osatune.toml cppulse cpkick cpwake --corner
+  tt,ss_cold,ff_hot`): pump_pulse 2.1 / 7.8 / 1.2%, pump_kick 3.5 / 1.7 / 7.0 fC and pump_wake
+  2.3 / 4.2 / 4.2% at tt / ss_cold / ff_hot, and pump_pulse 9.37% at ss_cold_high
+  (`signoff/crossings.toml`, 9.29% before). The pump's share of `pdcurrent` at ff_hot fell from
+  106.6 to 101.0 nA. `signoff run signoff/core.toml` passes (DRC 0, LVS match, layout_rules 0).
+
+### Wake-up timer left charged after a short gap
+
+- Symptom: with the filter's discharge switch in place (see the filter notes), `pdgap` at tt,
+  N = 30 read a second wake-up of 3.13 us against 2.73 us for the first (14.7%) after PD was high
+  for 0.1 us, although C1 held only 6 mV when PD fell. After 0.3 us and 1 us the two agreed
+  within 0.001%.
+- Cause: PD rising pulls PDB down and kicks BT about 0.25 V below VSS through C8, and M28 alone
+  needs about 0.3 us to bring it back. A scratch copy of `cpwake` with the same gap read BT at
+  -0.25 V when PD fell again, so BT rose to 0.77 V instead of 1.01 V and the boost was weaker
+  (VBN 0.15 V against 0.45 V 50 ns after PD fell).
+- Fix: M39 (0.5 um NMOS on PD) clamps BT to VSS in power-down, beside M28 in the NMOS switch row.
+  The same scratch run reads BT at 0 V when PD falls again, and ICP, VBN and BT within about
+  12 mV of the first wake-up from 20 ns on. IREF still starts later after the short gap (0.15 V
+  against 0.25 V at 0.1 us) and is within 7 mV by 0.2 us.
+- Result (reduced extraction, `signoff sim signoff/osatune.toml cppulse cpkick cpwake --corner
+  tt,ss_cold,ff_hot`): pump_pulse 2.1 / 8.1 / 1.2%, pump_kick 3.5 / 1.7 / 7.1 fC and pump_wake
+  2.3 / 4.3 / 4.1% at tt / ss_cold / ff_hot. `signoff run signoff/core.toml` passes, with
+  pump_pulse 8.77% and pump_wake 4.29% at ss_cold on Magic's own extraction.
+
 ## Oscillator and filter
 
 ### Kvco twice the planned value
@@ -411,6 +450,30 @@ that a cell was drawn.
   first rework's gains (435 to 585 MHz/V) gave 51.0 to 54.7 deg at the three corners and 46 deg
   at ff_hot_low.
 
+### Filter left charged after a short gap
+
+- Symptom: in power-down the pump holds VCTRL at VSS, but C1 empties only through R, about
+  0.66 us a time constant, so a gap shorter than about 3 us started the next wake-up from a
+  partly charged filter.
+- Fix: M1 in `lpf`, an NMOS on PD from NZ to VSS. A one-device sweep of the kit's models (a
+  scratch deck) emptied 55 pF from 1 V to 50 mV in 76 ns at ff_hot and 136 ns at ss_cold with
+  2/0.13 um, and that device leaks 3.3 nA at ff_hot with 0.9 V on NZ, against a pump current of
+  22 uA. Longer devices of this kit leak more, not less: 14.6 nA at 0.26 um and 22.6 nA at 0.5 um
+  for the same width.
+- Result: `pdgap` locks at tt, N = 30, raises PD for a gap and compares the second wake-up with
+  the first (`signoff sim signoff/pdgap.toml pdgap --corner tt --at gap=...`, reduced extraction
+  for the core, schematics for the rest). With the switch alone a 0.1 us gap still failed, because
+  of the pump's wake-up timer (see "Wake-up timer left charged after a short gap").
+
+| Gap | Pump | NZ when PD falls again | First settle | Second settle | Change |
+|---|---|---|---|---|---|
+| 0.1 us | without M39 | 6.4 mV | 2.729 us | 3.129 us | 14.7% |
+| 0.3 us | without M39 | 0.0 mV | 2.729 us | 2.729 us | 0.001% |
+| 1 us | without M39 | 0.0 mV | 2.729 us | 2.729 us | 0.0005% |
+| 0.1 us | with M39 | 6.4 mV | 2.729 us | 2.729 us | 0.0003% |
+
+- The shortest PD-high time measured after which the wake-up repeats the first is 0.1 us.
+
 ### Divider never left reset in the loop
 
 - Symptom: in the first loop runs `fb` never rose, and the pump drove VCTRL to the supply.
@@ -442,6 +505,38 @@ that a cell was drawn.
 - Symptom: the divider speed bench with three gate netlists took 17 min for 0.6 us at tt.
 - Cause: about 1200 PSP devices at a 20 ps step limit.
 - Fix: two dividers (N = 3 and 30, the reload extremes) and no step limit below the default.
+
+## Top level
+
+### Extra reference edge when PD fell with REF high
+
+- Symptom: every loop run lets PD fall 20 ns before a REF rise. With REF gated by an AND2 of REF
+  and PDB, PD falling while REF is high opens the gate on a high level and hands the pfd a rising
+  edge that the reference did not make.
+- Fix: the kit's clock gate `sg13g2_lgcp_1` with PDB on its GATE input. Its latch is open only
+  while REF is low, so the pfd sees whole reference pulses: after PD falls the first edge through
+  is the next REF rise, and when PD rises with REF high the pulse runs to its end.
+- Result: `refgate` lets PD fall once with REF high and once with REF low, and raises it once
+  with REF high. It reads 6 REF edges passed, 0 extra and 0 missing at tt, ss_cold and ff_hot
+  (`signoff sim signoff/osatune.toml refgate`, kit cells and pfd schematic). The same run with the
+  AND2 put back in a scratch copy of the deck reads one extra edge.
+- Cost: REF still toggles the clock gate's own input stage in power-down (CLKB, CLKBB and the
+  latch's clock devices, about 15 fF a cycle), while its output stays low. The gate's share of
+  `pdcurrent` at ff_hot rose from 10.5 nA with the AND2 to 194.8 nA, and pd_current reads
+  0.847 uA of 1 uA. Not tried: a REF gate in front of the clock gate would remove most of that,
+  but it needs its PDB delayed behind the one on the latch, which is a race of its own.
+
+### Wire loads between the blocks
+
+- Symptom: the top level and the filter carried no wire loads, while every leaf schematic carries
+  its own estimate.
+- Fix: kit `cparasitic` loads on the nets between the blocks, from the distance each net runs in
+  an estimated floorplan at 0.15 fF/um (a Metal3 wire with neighbours on both sides): IREF 10 fF,
+  ICP 20 fF, VCTRL 45 fF, CKV 15 fF, CKD 12 fF and FB 15 fF in the top level, and 40 fF on NZ along
+  the seven C1 units in `lpf`. The drawn core keeps its own extraction inside each cell.
+- Result, with the dummy-driver switches, the filter's discharge switch and the clock gate in
+  place: `signoff sim signoff/osatune.toml pll --corner tt --at n=25` reads t_settle 2.42 us and
+  period_pp 0.14% (reduced extraction for the core, schematics for the rest).
 
 ## Drawn core
 
