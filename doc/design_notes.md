@@ -471,8 +471,11 @@ that a cell was drawn.
 | 0.3 us | without M39 | 0.0 mV | 2.729 us | 2.729 us | 0.001% |
 | 1 us | without M39 | 0.0 mV | 2.729 us | 2.729 us | 0.0005% |
 | 0.1 us | with M39 | 6.4 mV | 2.729 us | 2.729 us | 0.0003% |
+| 0.05 us | with M39 | 98 mV | 2.729 us | 2.703 us | 0.96% |
 
-- The shortest PD-high time measured after which the wake-up repeats the first is 0.1 us.
+- The datasheet gives 0.1 us as the shortest PD-high time. The 50 ns run is within the 3% of the
+  `pdgap` row, but C1 still holds 98 mV there, so that wake-up does not start from the known
+  state and its match at one corner and one N is not relied on.
 
 ### Divider never left reset in the loop
 
@@ -536,7 +539,8 @@ that a cell was drawn.
   the seven C1 units in `lpf`. The drawn core keeps its own extraction inside each cell.
 - Result, with the dummy-driver switches, the filter's discharge switch and the clock gate in
   place: `signoff sim signoff/osatune.toml pll --corner tt --at n=25` reads t_settle 2.42 us and
-  period_pp 0.14% (reduced extraction for the core, schematics for the rest).
+  period_pp 0.14% (reduced extraction for the core, schematics for the rest). With the timer
+  clamp M39 added to the pump it reads 2.42 us and 0.13%.
 
 ## Drawn core
 
