@@ -357,7 +357,7 @@ def pfd_deck(header, netlist, temp, supply):
 def filter_deck(header, netlist, temp, vbias, low_hz, high_hz, mid_hz):
     """The filter cell driven at its lock level; its admittance at a low, a high and a middle frequency."""
     lines = _header("filter admittance", header, netlist, temp) + [
-        f"vin vctrl 0 dc {vbias:.4f} ac 1", "xlpf vctrl 0 lpf", ".control"]
+        f"vin vctrl 0 dc {vbias:.4f} ac 1", "xlpf vctrl 0 0 lpf", ".control"]
     for name, hz in (("low", low_hz), ("high", high_hz), ("mid", mid_hz)):
         lines += [f"ac lin 1 {hz:.6g} {hz:.6g}", "let y = -i(vin)",
                   "let g = real(y)", "let b = imag(y)",
