@@ -30,7 +30,8 @@ cdiv CKD 0 10f
 * gmin stepping. The hints give the power-down state. With PD low the ring sits at its metastable
 * point, which still takes gmin stepping for the small-signal runs.
 .nodeset v(PD)={pdop*vdd} v(xvco.pdb)={(1-pdop)*vdd} v(xvco.vbp)={vdd-0.4*(1-pdop)*vdd}
-+ v(xvco.d2)={vdd-0.4*(1-pdop)*vdd} v(xvco.n1)={vdd-0.5*(1-pdop)*vdd} v(xvco.nr)={vdd-0.5*(1-pdop)*vdd}
++ v(xvco.d2)={vdd-0.4*(1-pdop)*vdd} v(xvco.d5)={vdd-0.65*(1-pdop)*vdd} v(xvco.d6)={vdd-0.65*(1-pdop)*vdd}
++ v(xvco.t)={vdd-0.3*(1-pdop)*vdd} v(xvco.n1)={vdd-0.5*(1-pdop)*vdd} v(xvco.nr)={vdd-0.5*(1-pdop)*vdd}
 + v(ckv)={0.5*(1-pdop)*vdd} v(clkout)={0.5*(1-pdop)*vdd} v(ckd)={0.5*(1-pdop)*vdd}
 
 .control
@@ -55,6 +56,7 @@ let i_pd_drv_na = 1e9
 let ckv_pd_max_v = vd
 let vtoi_peak_db = 100
 let vtoi_bw_mhz = 0
+let vtoi_bw_lock_mhz = 0
 
 * CURVE
 * Every run settles for 160 ns after the step and then counts five periods. A measure that fails
@@ -249,6 +251,10 @@ while k < 4
 end
 let vtoi_peak_db = vecmax(pk)
 let vtoi_bw_mhz = vecmin(bw)
+let vtoi_bw_lock_mhz = bw[1]
+if bw[2] < bw[1]
+  let vtoi_bw_lock_mhz = bw[2]
+end
 
 * POWER-DOWN LEAKAGE
 * VCTRL sits at VSS in power-down, where the pump holds it.
@@ -278,6 +284,7 @@ echo "kvco_max_mhz_v = $&kvco_max_mhz_v"
 echo "i_vco_ua = $&i_vco_ua"
 echo "vtoi_peak_db = $&vtoi_peak_db"
 echo "vtoi_bw_mhz = $&vtoi_bw_mhz"
+echo "vtoi_bw_lock_mhz = $&vtoi_bw_lock_mhz"
 echo "t_rise_ps = $&t_rise_ps"
 echo "t_fall_ps = $&t_fall_ps"
 echo "duty_pct = $&duty_pct"

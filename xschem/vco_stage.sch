@@ -20,21 +20,6 @@ C {lab_pin.sym} -380 -50 0 1 {name=l6 sig_type=std_logic lab=OUT}
 T {STARVED INVERTER} -60 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MSP
 l=0.5u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as=2.04p ad=2.04p ps=12.68u pd=12.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 20 -180 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -120 0 1 {name=l8 sig_type=std_logic lab=SP}
-C {lab_pin.sym} -20 -150 0 0 {name=l9 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 -150 0 1 {name=l10 sig_type=std_logic lab=VDD}
-T {twice MP in vco, L = 0.5u for output resistance} 70 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MIP
-l=0.13u
 w=12u
 ng=1
 m=1
@@ -43,19 +28,34 @@ spiceprefix=X
 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
+C {lab_pin.sym} 20 -180 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -120 0 1 {name=l8 sig_type=std_logic lab=SP}
+C {lab_pin.sym} -20 -150 0 0 {name=l9 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 -150 0 1 {name=l10 sig_type=std_logic lab=VDD}
+T {three times MP, L = 0.5u for output resistance} 70 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MIP
+l=0.13u
+w=7.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=2.448p ad=2.448p ps=15.08u pd=15.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
 C {lab_pin.sym} 20 -90 0 1 {name=l11 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 -60 0 0 {name=l13 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 -60 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {wide switch, so the starving current sets the edge even at ss, -40 C and 1.08 V} 70 -80 0 0 0.2 0.2 {}
+T {switch, sized with the node load for the current at 300 MHz} 70 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MIN
 l=0.13u
-w=6u
+w=3.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.04p ad=2.04p ps=12.68u pd=12.68u
+as=1.224p ad=1.224p ps=7.88u pd=7.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=OUT}
@@ -65,16 +65,16 @@ C {lab_pin.sym} 20 60 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {half of MIP, for equal edges} 70 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MSN
 l=0.5u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=1.02p ad=1.02p ps=6.68u pd=6.68u
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 20 120 0 1 {name=l19 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 20 180 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 150 0 0 {name=l21 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 150 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {twice MDN in vco} 70 130 0 0 0.2 0.2 {}
+T {three times MDN} 70 130 0 0 0.2 0.2 {}
