@@ -50,14 +50,14 @@ let vh = vd / 2
 set half = $&vh
 
 * SECANT SEARCH FOR 250 MHZ
-* The curve is close to straight near 250 MHz, and the typical samples lock near 0.52 V, so one
-* secant step from 0.48 and 0.56 V lands within about 1 mV, below what the mismatch figure can tell.
-* At 0.48 V (about 225 MHz) the sixth edge comes near 57 ns, so each run lasts 80 ns.
+* The curve is close to straight near 250 MHz, and the typical samples lock near 0.56 V, so one
+* secant step from 0.52 and 0.60 V lands within about 1 mV, below what the mismatch figure can tell.
+* At 0.52 V (about 228 MHz) the sixth edge comes near 57 ns, so each run lasts 80 ns.
 * Every value is kept in a shell variable, because each transient opens a plot of its own.
 let vtop = vd - 0.3
 set top = $&vtop
-set va = 0.48
-set vb = 0.56
+set va = 0.52
+set vb = 0.60
 set fa = 0
 set fb = 0
 set k = 0
