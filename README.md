@@ -112,8 +112,8 @@ beside the range 3 to 31.
 | `itrim` | xschem, drawn | cascoded NMOS mirror bank with 1x, 2x and 4x trim legs; sinks ICP from the cp |
 | `cp` | xschem, drawn | source-switched pump, two matched pairs in common centroid, reservoir capacitors on the mirror gates, charge dummies that give each gate line back what its source takes on a pulse, reset-kick compensation, gate-line wake-up boost, OUT held at VSS in PD |
 | `lpf` | xschem | R = 12 kOhm (rppd), C1 = 55 pF, C2 = 1.25 pF (cap_cmim) |
-| `vco_stage` | xschem | current-starved inverter with wide switches |
-| `vco` | xschem | V-to-I that holds VCTRL across rppd and rsil in series through a local loop, three stages, level restorer, PD gating |
+| `vco_stage` | xschem | current-starved inverter |
+| `vco` | xschem | V-to-I that holds VCTRL across rppd and rsil in series through a local loop with an NMOS and a PMOS input pair, five stages, level restorer, PD gating |
 | `pfd` | xschem (typed out by `xschem/pfd_sch.py`) | two latches set through an AOI21 window gate, one-stage reset through a compensated RC delay, a reset line that holds itself until both latches have reset, PD hold; 50 devices |
 | `divider` | `rtl/divider.sv` | five-bit counter loading 32 - N, terminal count registered one state early |
 | `osatune` | `spice/osatune.spice` | top level: REF gate, blocks, kit-cell clock driver and divider port buffers |

@@ -4,7 +4,7 @@ Osatune is a clock-multiplier macro on IHP SG13G2, built with sg13_lv devices on
 integer-N charge-pump PLL that takes a 10 MHz reference and drives N x 10 MHz (N = 20 to 30) into
 a 200 fF clock tree from one supply. A reference of about 10 uA from a beta multiplier feeds a
 trimmed mirror bank that sets the pump current (20 uA after trim). The pump charges a
-second-order filter (12 kOhm, 55 pF, 1.25 pF), whose voltage VCTRL drives a three-stage
+second-order filter (12 kOhm, 55 pF, 1.25 pF), whose voltage VCTRL drives a five-stage
 current-starved ring through a V-to-I. A five-bit counter divides the ring's clock by N for the
 phase detector. The blocks are listed in Osatune (Blocks).
 

@@ -386,6 +386,86 @@ that a cell was drawn.
   around the target and takes four steps. 106 to 132 CPU-s a corner; every figure lies within
   0.71% of a 10 ps run of the same deck at ss_cold, and the gains within 0.24%.
 
+### Five-stage ring
+
+- Symptom: the ring had three stages, where the specification names five. A five-stage ring of the
+  same stage with a 47 kOhm rppd V-to-I had read 405 MHz/V at ss_cold.
+- Cause: an edge of a five-stage ring has 3/5 of the time of a three-stage one at the same
+  frequency, so the switches' own delay weighs more, and the ring needs more current per MHz
+  for the same node load.
+- Attempts (scratch sweeps of the schematic over the nine corners, gain from a local fit on a
+  60 mV grid, so within a few percent of the vco bench):
+  1. Five of the old stages with the V-to-I resistor at 0.6 of its value: the curve flattens at
+     the top (top speed 342 MHz at ss_cold, 285 MHz at 0.78 V there) and the vco drew 268 uA at
+     300 MHz at tt. Dropped.
+  2. Switches at 0.6 of their width (7.2 um PMOS, 3.6 um NMOS) with the old resistor: 360 to
+     475 MHz/V and 165 to 178 uA over four corners, so the gain was short at the low end.
+  3. Starving devices three times their reference (MP of 2 um, MSP of 6 um) and the resistor
+     1.25 times larger: VBP fell to 0.24 V at ss_cold, MP left saturation at the top of the
+     window and X lagged VCTRL by 29 mV.
+  4. MP of 4 um, MSP of 12 um, MSN of 6 um (ratio 3 on both sides) and 36 kOhm: 424 to
+     592 MHz/V over the nine corners and about 110 to 210 uA at 300 MHz, but see the offset below.
+- Result: the fourth, with the offset branch below. The V-to-I resistor is 99 squares of rppd
+  (25.7 kOhm) in series with 11 kOhm of rsil at 27 C, in the same mix as before.
+
+### V-to-I bandwidth at the bottom of the window
+
+- Symptom: at ss_res_bcs_cold (ss, res bcs, -40 C, 1.08 V) the 200 MHz lock voltage lies near
+  0.33 V. There the NMOS input pair carries nanoamps and the local loop crosses near 1 MHz,
+  against 15 MHz, ten times the highest loop crossover.
+- Fix: a PMOS input pair (M5, M6) beside the NMOS one, with a 2.4 uA tail (MT, gate on PD, so it
+  is off in power-down). The X side (M6) pulls VBP down through the M7 and M8 mirror. The VCTRL
+  side (M5) pulls from D2 through M9 and M10, so M4 and M3 push VBP up. The PMOS pair keeps a gm
+  floor at the bottom of the window and fades out near the top, where the NMOS pair takes over.
+- Failures on the way:
+  1. The first cut put M5's drain on VBP. In power-down VBP sits at VDD, and M5 and M6 then
+     formed a path through the D6 mirror to VSS: 16 uA of power-down current. Fix: a foot switch
+     (MSW, gate on PDB) on the mirror sources, and clamps of D5 and D6 to VDD.
+  2. At ff_hot VBP (0.84 V) lay above the tail node (0.65 V) at VCTRL = 0.30 V, so M5
+     conducted backwards and X sat 63 mV above VCTRL. Fix: M5's drain into its own NMOS diode,
+     mirrored into D2 as above.
+- Result: vtoi_bw_lock_mhz (the lower of the -3 dB bandwidths at the two lock voltages) is 28.5 to
+  88 MHz at the nine corners, and the peaking 0.2 to 2.2 dB (table below).
+
+### Offset at the bottom of the window
+
+- Symptom: with the fourth attempt, tt_res_bcs_cold read 194 MHz at 0.30 V and ss_res_bcs_cold
+  185 MHz, against 180. ss_cold reached 357 MHz at 0.78 V. The rows need the ratio of those two
+  readings to be 330/180 = 1.83, and the ring gave 1.84, so scaling the resistor could not meet
+  both.
+- Cause: the two dies differ by the resistor corner (about 1.25 between wcs and bcs for this
+  rppd and rsil mix), and at -40 C and 1.08 V the ring compresses at the top of the window (f/V
+  falls by 12% from 0.30 to 0.78 V). Wider starving devices (MSP of 20 um) gave only 2.5% back.
+- Fix: MB, a long PMOS with its gate on PD, sources about 1 uA into X, so the branch current
+  starts some 40 mV up the window. A pure offset leaves the gain alone and lowers the frequency
+  at 0.30 V by more than that at 0.78 V. The resistor went up by 2% to take back the rise that
+  the offset gave at ff_hot_low.
+- Result: vco_low reads at most 169.8 MHz (tt_res_bcs_cold) and vco_high at least 341.1 MHz
+  (ss_cold).
+
+### Gain of the five-stage ring
+
+- Result: 426 to 596 MHz/V at the lock voltages over the nine corners, inside the 420 to
+  600 MHz/V band, with a spread of 1.40 (`vco` bench, schematic, table below). The margins are
+  thin at ss_cold (426 against 420) and ff_hot_low (596 against 600). The curve compresses at
+  -40 C and expands at 85 C (gains of 452 and 514 MHz/V at the two ff_hot lock voltages).
+
+| Corner | f_low (MHz) | f_high (MHz) | Lock (V) | Gain (MHz/V) | i_vco (uA) | vtoi_bw_lock (MHz) | Peak (dB) | i_pd_vco (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 118.7 | 437.7 | 0.463, 0.659 | 501 to 521 | 149 | 60.8 | 1.22 | 1.8 |
+| ss_cold | 131.7 | 341.1 | 0.457, 0.691 | 426 to 441 | 126 | 48.5 | 0.64 | 0.1 |
+| ff_hot | 89.3 | 465.8 | 0.562, 0.773 | 452 to 514 | 217 | 81.1 | 1.70 | 64.1 |
+| ss_cold_high | 104.3 | 447.0 | 0.512, 0.733 | 449 to 461 | 158 | 78.2 | 2.06 | 0.3 |
+| ff_hot_low | 131.9 | 419.5 | 0.422, 0.596 | 564 to 596 | 146 | 49.9 | 0.70 | 54.6 |
+| ss_res_bcs | 150.7 | 468.2 | 0.392, 0.584 | 508 to 536 | 125 | 35.3 | 0.43 | 0.4 |
+| ff_res_wcs | 89.6 | 385.2 | 0.559, 0.764 | 454 to 529 | 189 | 87.9 | 2.23 | 8.5 |
+| ss_res_bcs_cold | 165.3 | 411.4 | 0.367, 0.562 | 497 to 523 | 112 | 28.5 | 0.20 | 0.1 |
+| tt_res_bcs_cold | 169.8 | 446.9 | 0.352, 0.526 | 558 to 586 | 116 | 38.6 | 0.57 | 0.4 |
+- Every figure is from `signoff sim` of the `vco` bench on the schematic, one corner at a time
+  (`signoff/osatune.toml` for tt, ss_cold and ff_hot, `signoff/crossings.toml` for the rest).
+  The power-down current rose from about 43 to 64 nA at ff_hot, because the leaking starving
+  PMOS of the stage whose input and output are both held low is now 12 um wide.
+
 ### Filter resized for the new gain
 
 - Symptom: the filter of the first cut (7.5 kOhm, 55 pF, 2 pF) was sized for about 960 MHz/V. With
