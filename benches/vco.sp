@@ -59,9 +59,8 @@ let vtoi_bw_lock_mhz = 0
 
 * CURVE
 * Every run settles for 90 ns after the step and then counts five periods, which take up to 70 ns
-* at 0.30 V. A measure that fails
-* keeps no value here, so each entry starts where its row fails: the low edge far too fast, the
-* others at zero.
+* at 0.30 V. A measure that fails keeps no value here, so each entry starts where its row fails:
+* the low edge far too fast, the others at zero.
 let vlist = vector(5) * 0
 let vlist[0] = 0.3
 let vlist[1] = 0.5
@@ -80,28 +79,35 @@ while k < 5
   alterparam vc = $&vx
   alterparam vpre = $&vp
   let tstop = 180n
+  let tdm = 130n
   if k = 0
     let tstop = 230n
+  end
+  * The top two points start at their level, with no step to settle from
+  if k > 2
+    let tstop = 110n
+    let tdm = 70n
   end
   reset
   tran $&tstep $&tstop
   let vhl = const.vh
-  meas tran ta when v(ckv)=$&vhl rise=1 td=130n
-  meas tran tb when v(ckv)=$&vhl rise=6 td=130n
+  let tdl = const.tdm
+  meas tran ta when v(ckv)=$&vhl rise=1 td=$&tdl
+  meas tran tb when v(ckv)=$&vhl rise=6 td=$&tdl
   let const.flist[const.k] = 5 / (tb - ta) / 1e6
   if const.k = 3
     let v10l = const.v10
     let v90l = const.v90
-    meas tran r10 when v(clkout)=$&v10l rise=2 td=130n
+    meas tran r10 when v(clkout)=$&v10l rise=2 td=$&tdl
     let tdr = r10
     meas tran r90 when v(clkout)=$&v90l rise=1 td=$&tdr
-    meas tran f90 when v(clkout)=$&v90l fall=2 td=130n
+    meas tran f90 when v(clkout)=$&v90l fall=2 td=$&tdl
     let tdf = f90
     meas tran f10 when v(clkout)=$&v10l fall=1 td=$&tdf
-    meas tran tup when v(ckv)=$&vhl rise=2 td=130n
+    meas tran tup when v(ckv)=$&vhl rise=2 td=$&tdl
     let tdu = tup
     meas tran tdn when v(ckv)=$&vhl fall=1 td=$&tdu
-    meas tran tnx when v(ckv)=$&vhl rise=3 td=130n
+    meas tran tnx when v(ckv)=$&vhl rise=3 td=$&tdl
     let const.t_rise_ps = (r90 - r10) * 1e12
     let const.t_fall_ps = (f10 - f90) * 1e12
     let const.duty_pct = 100 * (tdn - tup) / (tnx - tup)
