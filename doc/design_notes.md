@@ -466,6 +466,27 @@ that a cell was drawn.
   The power-down current rose from about 43 to 64 nA at ff_hot, because the leaking starving
   PMOS of the stage whose input and output are both held low is now 12 um wide.
 
+### vco bench with five stages
+
+- Symptom: with the five-stage ring the vco bench took 129 to 192 s a corner (wall time, two runs
+  at once), against about 130 CPU-s allowed.
+- Cause: more devices per time step, and the top curve point runs near 1.1 GHz at ff_hot.
+- Fix: the V-to-I now settles within about 60 ns of a step at every level, so curve runs count
+  from 130 ns and end at 180 ns (230 ns at 0.30 V), search and gain runs count from 100 ns and end
+  at 150 ns, and the top two curve points, which start at their level, count from 70 ns. ff_hot
+  takes 127 CPU-s (`time signoff sim signoff/osatune.toml vco --corner ff_hot`), and every
+  figure there matches the longer runs within 0.01%.
+
+### Top speed, trim and cpmatch with five stages
+
+- The top speed at VCTRL = VDD is 700 MHz at ss_cold, 938 MHz at tt and 1104 MHz at ff_hot, and
+  the routed divider still counts there (`divspeed`, ratio error 0.009%, 0.011% and 0.020%).
+- The trim bench still picks codes 4, 7 and 1 at tt, ss_cold and ff_hot (pump_trimmed 4.36%,
+  5.68% and 5.90%, mid lock voltage 0.563, 0.606 and 0.541 V at 1.2 V).
+- The 250 MHz lock voltage at tt moved from about 0.52 to 0.56 V, so `cpmatch` now starts its
+  secant from 0.52 and 0.60 V. It locks at 0.536 to 0.592 V over 40 samples and reads -2.96 to
+  +2.30% at 3 sigma.
+
 ### Filter resized for the new gain
 
 - Symptom: the filter of the first cut (7.5 kOhm, 55 pF, 2 pF) was sized for about 960 MHz/V. With
