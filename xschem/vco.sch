@@ -476,7 +476,7 @@ C {lab_pin.sym} 230 880 0 0 {name=l122 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 270 880 0 1 {name=l123 sig_type=std_logic lab=VSS}
 T {tap low, so CKV stops low} 320 860 0 0 0.2 0.2 {}
 T {RING} -340 1360 0 0 0.3 0.3 {}
-T {Five stages with switches at 0.6 of the three-stage ring's, so the node load and the current per MHz stay low} -340 1390 0 0 0.2 0.2 {}
+T {Five stages. Narrow switches keep the node load, and so the current per MHz, low.} -340 1390 0 0 0.2 0.2 {}
 C {vco_stage.sym} -300 1500 0 0 {name=x1}
 C {lab_pin.sym} -320 1440 0 1 {name=l124 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -320 1560 0 1 {name=l125 sig_type=std_logic lab=VSS}

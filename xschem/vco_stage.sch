@@ -47,7 +47,7 @@ C {lab_pin.sym} 20 -90 0 1 {name=l11 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 -60 0 0 {name=l13 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 -60 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {switch, sized with the node load for the current at 300 MHz} 70 -80 0 0 0.2 0.2 {}
+T {switch, narrow for a light node load; the starving current still sets the edge} 70 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MIN
 l=0.13u
 w=3.6u
