@@ -461,8 +461,9 @@ that a cell was drawn.
 | ff_res_wcs | 89.6 | 385.2 | 0.559, 0.764 | 454 to 529 | 189 | 87.9 | 2.23 | 8.5 |
 | ss_res_bcs_cold | 165.3 | 411.4 | 0.367, 0.562 | 497 to 523 | 112 | 28.5 | 0.20 | 0.1 |
 | tt_res_bcs_cold | 169.8 | 446.9 | 0.352, 0.526 | 558 to 586 | 116 | 38.6 | 0.57 | 0.4 |
-- Every figure is from `signoff sim` of the `vco` bench on the schematic, one corner at a time
-  (`signoff/osatune.toml` for tt, ss_cold and ff_hot, `signoff/crossings.toml` for the rest).
+- Every figure is from `signoff sim` of the `vco` bench on the schematic (`signoff/osatune.toml`
+  for tt, ss_cold and ff_hot, `signoff/crossings.toml` for the rest), before its runs were
+  shortened (see the bench note below, which reproduces ff_hot within 0.01%).
   The power-down current rose from about 43 to 64 nA at ff_hot, because the leaking starving
   PMOS of the stage whose input and output are both held low is now 12 um wide.
 
