@@ -1,7 +1,7 @@
 # Crossings
 
 The specification's three corners leave out some combinations that its ranges allow. We run each
-block's shortest bench at four more corners from `signoff/crossings.toml`, a configuration with
+block's shortest bench at six more corners from `signoff/crossings.toml`, a configuration with
 limits of its own (the same bounds as the rows and design rows of `signoff/osatune.toml`).
 
 | Corner | mos | res, cap | Supply | Temperature | trim |
@@ -10,6 +10,8 @@ limits of its own (the same bounds as the rows and design rows of `signoff/osatu
 | ff_hot_low | ff | bcs | 1.08 V | 85 C | 1 |
 | ss_res_bcs | ss | bcs | 1.20 V | 27 C | 7 |
 | ff_res_wcs | ff | wcs | 1.20 V | 27 C | 1 |
+| ss_res_bcs_cold | ss | bcs | 1.08 V | -40 C | 7 |
+| tt_res_bcs_cold | tt | bcs | 1.08 V | -40 C | 4 |
 
 ## Results
 
@@ -47,3 +49,27 @@ crossings (design notes, gain at the crossings).
 The trim bench's pick moves to codes 2 and 5 at the rppd crossings, so a die whose rppd and mos
 corners part company still finds a code inside the range. At ss_res_bcs the error with code 2 is
 7.86%, close to the 8% of pump_trimmed.
+
+## Cold crossings with fast passives
+
+The last two corners put the low resistor corner at -40 C and 1.08 V, where the vco runs fastest
+for a given VCTRL and its 200 MHz lock voltage sits lowest in the window. They run the vco rows and
+the V-to-I bandwidth at the lock voltages (`vtoi_bw`, at least 15 MHz), and the other blocks'
+rows as at the four crossings above. The figures come from `signoff sim signoff/crossings.toml`
+one bench at a time (vco on the five-stage schematic), not from a CI run. Every row holds.
+
+| Row | Limit | ss_res_bcs_cold | tt_res_bcs_cold |
+|---|---|---|---|
+| vco_low | 180 MHz | 165.3 MHz | 169.8 MHz |
+| vco_high | 330 MHz | 411.4 MHz | 446.9 MHz |
+| vco_gain_min, vco_gain_max | 420 to 600 MHz/V | 497 to 523 MHz/V | 558 to 586 MHz/V |
+| vtoi_bw | 15 MHz | 28.5 MHz | 38.6 MHz |
+| bias_startup | 1 us | 0.451 us | 0.295 us |
+| iref (27 C) | 8.7 to 11.3 uA | 10.73 uA | 10.97 uA |
+| pump_pulse | 10% | 4.14% | 6.27% |
+| pump_kick | 10 fC | 2.47 fC | 1.71 fC |
+| pfd_reset_min, pfd_reset_max | 300 to 600 ps | 466 to 467 ps | 413 to 414 ps |
+| pfd_release | 0.1 V | below 0 V | below 0 V |
+
+The four crossings above were rerun for the vco in the same way (design notes, gain of the
+five-stage ring), and every vco row holds there too.
