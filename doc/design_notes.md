@@ -474,9 +474,10 @@ that a cell was drawn.
 - Cause: more devices per time step, and the top curve point runs near 1.1 GHz at ff_hot.
 - Fix: the V-to-I now settles within about 60 ns of a step at every level, so curve runs count
   from 130 ns and end at 180 ns (230 ns at 0.30 V), search and gain runs count from 100 ns and end
-  at 150 ns, and the top two curve points, which start at their level, count from 70 ns. ff_hot
-  takes 127 CPU-s (`time signoff sim signoff/osatune.toml vco --corner ff_hot`), and every
-  figure there matches the longer runs within 0.01%.
+  at 150 ns, and the top two curve points, which start at their level, count from 70 ns. A
+  corner now takes 92 to 127 CPU-s (`time signoff sim ... vco --corner C` at ss_cold, tt,
+  ff_hot, ff_hot_low and tt_res_bcs_cold; ff_hot is the longest). Every figure at those five
+  corners lies within 0.1% of the longer runs (ff_hot_low now reads 564 to 596 MHz/V).
 
 ### Top speed, trim and cpmatch with five stages
 
