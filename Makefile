@@ -98,7 +98,7 @@ GAP ?= 1e-7
 .PHONY: pdgap
 
 pdgap: all venv
-	$(VENV_PATH) signoff sim signoff/pdgap.toml pdgap --corner tt --at gap=$(GAP)
+	$(VENV_PATH) signoff sim benches/pdgap.toml pdgap --corner tt --at gap=$(GAP)
 
 # CHECKS
 test: all venv

@@ -564,7 +564,7 @@ that a cell was drawn.
   22 uA. Longer devices of this kit leak more, not less: 14.6 nA at 0.26 um and 22.6 nA at 0.5 um
   for the same width.
 - Result: `pdgap` locks at tt, N = 30, raises PD for a gap and compares the second wake-up with
-  the first (`signoff sim signoff/pdgap.toml pdgap --corner tt --at gap=...`, reduced extraction
+  the first (`signoff sim benches/pdgap.toml pdgap --corner tt --at gap=...`, reduced extraction
   for the core, schematics for the rest). With the switch alone a 0.1 us gap still failed, because
   of the pump's wake-up timer (see "Wake-up timer left charged after a short gap").
 
