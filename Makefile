@@ -95,10 +95,14 @@ wake: all venv
 # Outside CI: one loop run at tt, N = 30, that wakes a second time after PD is high for GAP
 GAP ?= 1e-7
 
-.PHONY: pdgap
+.PHONY: pdgap crossloop
 
 pdgap: all venv
-	$(VENV_PATH) signoff sim benches/pdgap.toml pdgap --corner tt --at gap=$(GAP)
+	$(VENV_PATH) signoff sim benches/loops.toml pdgap --corner tt --at gap=$(GAP)
+
+# Outside CI: the loop at N = 20 at the cold crossing with fast passives
+crossloop: all venv
+	$(VENV_PATH) signoff sim benches/loops.toml pll --corner ss_res_bcs_cold --at n=20
 
 # CHECKS
 test: all venv

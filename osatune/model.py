@@ -26,7 +26,7 @@ STOP_S = 10e-6
 STEP_S = 20e-12
 
 # TUNING TABLE
-TABLE_STEP_V = 0.05
+TABLE_STEP_V = 0.10
 BELOW_WINDOW_V = (0.20, 0.10)   # the loop starts from VSS and crosses these on its way up
 ABOVE_WINDOW_V = (0.0, 0.1, 0.2)    # below the supply: the wake-up kick takes VCTRL above the window
 

@@ -20,7 +20,7 @@ FINE_STEPS = 1                  # on each side of the coarse estimate
 
 # LOOP RUN
 START_S = 0.0
-WINDOW_START_S = 0.5e-6
+WINDOW_START_S = 0.3e-6
 WINDOW_S = 1e-6
 # With the counter cleared, the first feedback edge follows about 30.5 vco periods after the ring starts
 FIRST_FEEDBACK_PERIODS = 30.5

@@ -272,10 +272,12 @@ def test_clean_parameter_file_runs(vvp, tmp_path):
 # TUNING TABLE
 
 def test_table_levels_run_down_from_the_supply_through_the_window_then_below():
-    assert model.table_levels(1.2) == [1.2, 1.1, 1.0, 0.9, 0.85, 0.8, 0.75, 0.7, 0.65, 0.6, 0.55, 0.5, 0.45, 0.4,
-                                       0.35, 0.3, 0.2, 0.1]
+    assert model.table_levels(1.2) == [1.2, 1.1, 1.0, 0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1]
+    assert model.table_levels(1.2, 0.05)[3:7] == [0.9, 0.85, 0.8, 0.75]
     low = model.table_levels(1.08)
-    assert low[:4] == [1.08, 0.98, 0.88, 0.78] and low[-3:] == [0.3, 0.2, 0.1]
+    assert low[:4] == [1.08, 0.98, 0.88, 0.78] and low[-4:] == [0.38, 0.3, 0.2, 0.1]
+    high = model.table_levels(1.32)
+    assert high[-4:] == [0.32, 0.3, 0.2, 0.1]
 
 
 def test_tuning_table_sorts_and_checks():

@@ -131,7 +131,7 @@ def test_figures_reject_one_reference_period_off_lock():
     fast = (time >= start + 0.8e-6) & (time < start + 0.9e-6)
     phase = np.cumsum(np.where(fast, 1.03 * 250e6, 250e6)) * STEP
     vectors["v(clkout)"] = np.where((phase + 0.3) % 1 < 0.5, SUPPLY, 0.0)
-    with pytest.raises(power.PowerError, match="from 1.30 us"):
+    with pytest.raises(power.PowerError, match=f"from {(start + 0.8e-6) * 1e6:.2f} us"):
         power.figures(vectors, SUPPLY, 25)
 
 

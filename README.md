@@ -88,7 +88,7 @@ at the corners shown), with the extracted core and the rest schematic:
 | pump_wake | 5% | 2.3% | 4.3% | 4.1% | `cpwake` |
 | pd_current | 1 uA | | | 0.847 uA | `pdcurrent` |
 | ref_extra_edges, ref_missing_edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `refgate` |
-| pd_high_min (reported), N = 30 | | 0.1 us | | | `pdgap`, `benches/pdgap.toml` |
+| pd_high_min (reported), N = 30 | | 0.1 us | | | `pdgap`, `benches/loops.toml` |
 
 The crossing ss_cold_high reads pump_pulse 9.45% (`signoff/crossings.toml`). The clock gate's
 input stage raised the power-down current by 184 nA at ff_hot, because REF keeps toggling it.

@@ -153,7 +153,7 @@ Power-down current is given at ff_hot alone, as the specification gives it. In p
 CLKOUT is low and VCTRL and the filter are held at VSS.
 
 Three rows come from runs after the CI run above, on the changes that followed it (design notes,
-Top level, Pump and trim, Oscillator and filter): pd_high_min from `signoff sim benches/pdgap.toml
+Top level, Pump and trim, Oscillator and filter): pd_high_min from `signoff sim benches/loops.toml
 pdgap --corner tt --at gap=1e-7` (outside CI), ref_extra_edges from `signoff sim
 signoff/osatune.toml refgate`, and pd_current, which reads 0.847 uA at ff_hot in `signoff sim
 signoff/osatune.toml pdcurrent --corner ff_hot` with the clock gate on REF.

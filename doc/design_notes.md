@@ -564,7 +564,7 @@ that a cell was drawn.
   22 uA. Longer devices of this kit leak more, not less: 14.6 nA at 0.26 um and 22.6 nA at 0.5 um
   for the same width.
 - Result: `pdgap` locks at tt, N = 30, raises PD for a gap and compares the second wake-up with
-  the first (`signoff sim benches/pdgap.toml pdgap --corner tt --at gap=...`, reduced extraction
+  the first (`signoff sim benches/loops.toml pdgap --corner tt --at gap=...`, reduced extraction
   for the core, schematics for the rest). With the switch alone a 0.1 us gap still failed, because
   of the pump's wake-up timer (see "Wake-up timer left charged after a short gap").
 
@@ -843,6 +843,10 @@ that a cell was drawn.
   more than 1% off N x 10 MHz. At tt (signoff sim, schematic vco, extracted core) CLKOUT averages
   249.97 MHz, the worst period is 0.11% off, VCTRL moves by 0.7 mV, and the power reads 0.414 mW
   against 0.411 mW in the old window. The run costs the same (505 CPU-s).
+- With the five-stage ring the same run read 0.426 mW in 603 CPU-s. The first reference edge lands
+  a few ns ahead of the first feedback edge, which lifts VCTRL by 6 mV and puts CLKOUT 1.2% fast in
+  the second reference period; from 0.3 us on every period lies within 0.5% and the supply
+  current is steady. The window now starts at 0.3 us, and the run ends at 1.3 us.
 
 ### Power search and the time step
 
@@ -923,6 +927,21 @@ that a cell was drawn.
 - Fix: a 35 ps cap, the largest that keeps period_pp within 0.1 points of the slow setting at
   both corners (0.090 and 0.057 points) with the same settling time; 40 ps misses by 0.14 points
   at tt. It saves about 10% of every loop run. The 30 ps row at ss_cold is the landed CI run.
+
+
+### Run cost with the five-stage ring
+
+- Symptom: with the five-stage ring, its PMOS input pair, the lpf switch and the kit's clock gate
+  at the reference input, a 10 us loop run took 1065 to 1093 CPU-s (`signoff sim` of `pll` at tt,
+  N = 24, ss_cold, N = 30 and ff_hot, N = 20) against 840 to 1002 CPU-s before, and a model run 75
+  to 111 CPU-s against 44 to 59. The estimate for the whole CI run came to about 190 CPU-min.
+- Cause: some 35 more PSP devices in every loop run (eight in the ring, nine in the V-to-I, ten
+  more in the clock gate than in the AND gate, four in the pump and lpf), and a tuning table in the
+  model that sweeps a ring which now runs near 1 GHz at the top of its range.
+- Fix: the model's tuning table steps by 0.1 V in place of 0.05 V (12 levels in place of 18 at
+  1.2 V). At tt, N = 24, ss_cold, N = 30 and ff_hot, N = 20 the margins moved by 0.2 deg at most
+  and the settling times by less than 0.1 ns, at 55 to 75 CPU-s a run. The power run's window
+  starts 0.2 us earlier (see the power note).
 
 ## Benches
 
