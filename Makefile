@@ -100,6 +100,14 @@ GAP ?= 1e-7
 pdgap: all venv
 	$(VENV_PATH) signoff sim benches/loops.toml pdgap --corner tt --at gap=$(GAP)
 
+# CROSSINGS
+# Outside CI, as the specification asks: each block's shortest bench at the crossings of its
+# ranges. The results, failures too, are recorded in doc/crossings.md.
+.PHONY: crossings
+
+crossings: all venv
+	$(VENV_PATH) signoff run benches/crossings.toml
+
 # Outside CI: the loop at N = 20 at the cold crossing with fast passives
 crossloop: all venv
 	$(VENV_PATH) signoff sim benches/loops.toml pll --corner ss_res_bcs_cold --at n=20
@@ -110,7 +118,6 @@ test: all venv
 	$(VENV_PATH) python3 -m pytest -q tests
 	$(VENV_PATH) signoff run signoff/osatune.toml
 	$(VENV_PATH) signoff run signoff/core.toml
-	$(VENV_PATH) signoff run signoff/crossings.toml
 
 clean:
 	rm -rf build

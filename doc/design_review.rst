@@ -340,11 +340,14 @@ No simulation was made for this review beyond those runs.
      - met, 1.84 to 4.33 us
    * - S-2
      - The drivers of the pump's charge dummies leak in power-down: SNX is held at VSS through
-       M32 while M33 is off, and SPX at VDD through M36 while M35 is off, about 70 nA at ff_hot.
+       M32 while M33 is off, and SPX at VDD through M36 while M35 is off. The review put this at
+       about 70 nA at ff_hot; the run of the drivers alone read 8.5 nA, and the rest of the pump's
+       share is itrim's mirror bank leaking from ICP, which the pump parks at VDD.
      - low
-     - None: pd_current keeps its margin. Gating both drivers with PD would remove it.
-     - ``pdcurrent`` at ff_hot
-     - met, 0.668 uA
+     - Both drivers are gated by PD (M37 under M32, M38 above M36) in the schematic and the drawn
+       cell. They now leak 0.7 and 2.3 nA.
+     - ``pdcurrent`` at ff_hot; ``signoff/core.toml`` (DRC, LVS)
+     - closed; the pump's share 101 nA (106.6 before)
    * - S-3
      - The 300 ps down pulse still spreads from -9.3% (ss_cold_high) to +8.5% (ff_hot_low)
        over the corners, because the charge that M20 and M26 trade on SND depends on the corner.
@@ -352,7 +355,7 @@ No simulation was made for this review beyond those runs.
      - medium
      - None yet; the row holds at all seven corners. A reset of SND that depends less on the
        corner is the next step (design notes).
-     - ``cppulse`` in ``signoff/osatune.toml``, ``signoff/core.toml`` and ``signoff/crossings.toml``
+     - ``cppulse`` in ``signoff/osatune.toml``, ``signoff/core.toml`` and ``benches/crossings.toml``
      - met, 9.3% at ss_cold_high, 8.5% at ff_hot_low
    * - S-4
      - The power, power-down and divider-speed benches simulate the routed cells of the divider
@@ -378,3 +381,138 @@ No simulation was made for this review beyond those runs.
      - The schematic carries a text saying so, and the script is committed beside it.
      - review of the source
      - closed
+
+Review of the landed specification
+----------------------------------
+
+The landed tree was read as netlists, benches, model, layout scripts and configurations, with one
+short V-to-I run at a crossing that no configuration ran. The state column gives the runs named in
+the design notes (``signoff sim`` of one bench at one corner) and, where it says so, the CI run
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - R6-1
+     - The specification names a five-stage ring; ``vco`` placed three stages to meet the
+       project's own gain band.
+     - high
+     - Five ``vco_stage`` instances with narrower switches and starving devices three times
+       their reference, the V-to-I resistor rescaled, and an offset branch of about 1 uA into X
+       so that the curve starts 40 mV up the window. The gain band did not move.
+     - ``vco`` rows at every corner and crossing; ``model``; ``pll`` at every corner
+     - met, 426 to 596 MHz/V over nine corners
+   * - R6-2
+     - At slow mos with fast passives, -40 C and 1.08 V the N = 20 lock sits near 0.33 V, where
+       the NMOS input pair carries nanoamps and the V-to-I crosses near 1 MHz, so its lag takes
+       15 to 18 deg from a margin that the model could not see.
+     - high
+     - A PMOS input pair with a 2.4 uA tail beside the NMOS pair keeps a gm floor at the bottom of
+       the window. Row ``vtoi_bw``: the -3 dB bandwidth at both lock voltages of at least 15 MHz.
+       The model measures the pole at the lock voltage, reads the tuning table through it, and
+       ``loop_margin`` includes its phase. ``ss_res_bcs_cold`` and ``tt_res_bcs_cold`` are
+       crossings.
+     - ``vtoi_bw`` in ``signoff/osatune.toml`` and ``benches/crossings.toml``; ``model``
+       loop_margin; ``make crossloop`` (``pll`` at ss_res_bcs_cold, N = 20)
+     - met, 28.5 to 88 MHz; the pole costs 0.3 to 0.9 deg; the loop settles there in 1.84 us
+       with 0.18%
+   * - R6-3
+     - The ``iref`` and ``bias`` benches loaded IREF with one 8/2 um NMOS instead of the next
+       stage.
+     - medium
+     - Each copy of the bias drives itrim itself at the corner's trim code, its output into a
+       PMOS diode of the pump's size.
+     - ``iref``, ``bias``
+     - closed; iref 8.74 uA at ss_cold as before
+   * - R6-4
+     - The top level and the lpf carried no wire loads.
+     - medium
+     - Estimated ``cparasitic`` loads on IREF, ICP, VCTRL, CKV, CKD and FB in the top level and on
+       the filter's middle node, each from the length the net runs at 0.15 fF/um.
+     - ``spice/osatune.spice``, ``xschem/lpf.sch``; ``pll``
+     - closed
+   * - R6-5
+     - The power window started 0.5 us after a PD pulse that fired the pump's wake-up boost, and
+       CLKOUT averaged 248.2 MHz there.
+     - low
+     - The power run starts in lock from the operating point with PD low (VCTRL and C1 at the
+       searched voltage, divider flip-flops cleared, REF on the first feedback edge), and every
+       reference period of the window must lie within 1% of 250 MHz.
+     - ``power``; ``tests/test_power.py``
+     - met, 249.99 MHz, worst period 0.11% off
+   * - R6-6
+     - PD falling while REF was high opened the AND gate on a high level and gave the pfd an edge
+       that the reference did not make.
+     - medium
+     - REF enters through the kit's clock gate ``sg13g2_lgcp_1``, whose latch is open only while
+       REF is low. It costs 195 nA of power-down current at ff_hot, because REF still toggles the
+       gate's clock input.
+     - rows ``ref_extra_edges`` and ``ref_missing_edges`` (``refgate``) at every corner;
+       ``pdcurrent``
+     - met, 0 and 0
+   * - R6-7
+     - C1 emptied through R (0.66 us a time constant), so a short PD-high time left the next
+       wake-up a charged filter, and no shortest PD-high time was stated.
+     - medium
+     - An NMOS in the lpf empties C1 in power-down (25 to 45 ns), and an NMOS holds the pump's
+       boost timer at VSS there, which a 0.1 us gap had left at -0.25 V. The datasheet states
+       0.1 us, from a loop run that wakes twice.
+     - ``make pdgap`` (``benches/loops.toml``, outside CI); datasheet
+     - met, second wake-up within 0.0003% of the first after 0.1 us
+   * - R6-8
+     - At wake-up CLKOUT runs above 400 MHz for about 0.2 us, and can carry a runt when PD rises
+       mid-cycle.
+     - medium
+     - The lock-detect output that gates CLKOUT, the specification's later work.
+     - the lock-detect benches
+     - open, listed in ``signoff/pending``
+   * - R6-9
+     - The bias start-up threshold is 90% of a current computed from typed values rather than of
+       the block's own final current.
+     - low
+     - None yet. The typed design current is scaled by temperature and by a resistor measured in
+       the deck, and a start whose final current is more than 13% from it voids the run.
+     - ``bias``
+     - open
+   * - R6-10
+     - The down source leaks 95 to 635 nA into OUT at the bottom of the window.
+     - low
+     - None yet. No lock voltage lies at the bottom of the window, where the leak is largest.
+     - ``pll`` period_pp
+     - open
+   * - R6-11
+     - pump_wake has 0.6 points of margin at ss_cold and no crossing runs it; trim code 7 at
+       ss_cold leaves no code to spare.
+     - low
+     - None yet. The trim bench still picks 7 at ss_cold.
+     - ``cpwake``, ``trim``
+     - open
+   * - R6-12
+     - The jitter estimate left out the V-to-I's and the bias lines' noise that all stages share.
+     - low
+     - The model adds the shared noise of VBP and VBN from a .noise run of the vco at the lock
+       voltage, integrated over the period, to the stage's own. The stretch row now misses 5 ps
+       at tt and ff_hot.
+     - ``model`` jitter (stretch, estimate)
+     - 4.8 to 8.5 ps, stretch row missed
+   * - R6-13
+     - The model's C2 omits the 60 to 80 fF that the pump and the vco add on VCTRL.
+     - low
+     - None yet. The model reads R, C1 and C2 from the lpf cell alone, which now carries its own
+       40 fF on the middle node but not the 45 fF wire load that the top level puts on VCTRL.
+     - ``model``
+     - open
+   * - R6-14
+     - The bias and cp extractions each hold one floating conductor.
+     - low
+     - Not examined yet.
+     - ``signoff/core.toml``
+     - open
+

@@ -90,7 +90,7 @@ at the corners shown), with the extracted core and the rest schematic:
 | ref_extra_edges, ref_missing_edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `refgate` |
 | pd_high_min (reported), N = 30 | | 0.1 us | | | `pdgap`, `benches/loops.toml` |
 
-The crossing ss_cold_high reads pump_pulse 9.45% (`signoff/crossings.toml`). The clock gate's
+The crossing ss_cold_high reads pump_pulse 9.45% (`benches/crossings.toml`). The clock gate's
 input stage raised the power-down current by 184 nA at ff_hot, because REF keeps toggling it.
 
 The drawn cells pass the kit's DRC with zero errors and match their schematics in LVS
@@ -162,7 +162,7 @@ signed off. Rows not met yet are listed with their reasons in `signoff/pending`,
 | Command | What it does |
 |---|---|
 | `make wake` | the main job: builds what it needs, then one wake-up at typical, N = 25, printing `t_settle_us` |
-| `make test` | builds netlists, the divider vvp files, the gate netlist and the layouts, runs pytest, then `signoff run` on `signoff/osatune.toml`, `signoff/core.toml` and `signoff/crossings.toml` (the CI command) |
+| `make test` | builds netlists, the divider vvp files, the gate netlist and the layouts, runs pytest, then `signoff run` on `signoff/osatune.toml`, `signoff/core.toml` and `benches/crossings.toml` (the CI command) |
 | `make flow-sweep` | outside CI: the divider's flow at falling clock periods, table in `build/flow/sweep.md` (recorded in `doc/flow.md`) |
 | `make pdgap` | outside CI: one loop run at tt, N = 30, with a second wake-up after PD is high for `GAP` seconds (default 1e-7) |
 | `signoff sim signoff/osatune.toml BENCH --corner CORNER` | any one bench at one corner (after `make all venv`, with `build/venv/bin` first on PATH) |
@@ -189,4 +189,4 @@ benches step by truncation error with no fixed cap.
 | `vco`, one corner | 78 to 98 CPU-s | |
 | `flow` | about 41 CPU-s | the whole flow from an empty folder; `make all` runs it once more for the gate netlist |
 | `signoff run signoff/core.toml` | about 1 min wall | DRC, LVS, extraction and the rows on Magic's own extraction |
-| `signoff run signoff/crossings.toml` | about 2 min wall, about 9 CPU-min | |
+| `signoff run benches/crossings.toml` | about 2 min wall, about 9 CPU-min | |

@@ -1,7 +1,7 @@
 # Crossings
 
 The specification's three corners leave out some combinations that its ranges allow. We run each
-block's shortest bench at six more corners from `signoff/crossings.toml`, a configuration with
+block's shortest bench at six more corners from `benches/crossings.toml`, a configuration with
 limits of its own (the same bounds as the rows and design rows of `signoff/osatune.toml`).
 
 | Corner | mos | res, cap | Supply | Temperature | trim |
@@ -15,7 +15,7 @@ limits of its own (the same bounds as the rows and design rows of `signoff/osatu
 
 ## Results
 
-The table comes from `signoff run signoff/crossings.toml` in the CI run of commit 2aca3f8 on a
+The table comes from `signoff run benches/crossings.toml` in the CI run of commit 2aca3f8 on a
 clean clone with an empty HOME (bias, itrim and cp from their reduced extractions; vco and pfd schematic). The trim
 bench picks its own code at each corner, so its error is that of the code it picks.
 
@@ -55,7 +55,7 @@ corners part company still finds a code inside the range. At ss_res_bcs the erro
 The last two corners put the low resistor corner at -40 C and 1.08 V, where the vco runs fastest
 for a given VCTRL and its 200 MHz lock voltage sits lowest in the window. They run the vco rows and
 the V-to-I bandwidth at the lock voltages (`vtoi_bw`, at least 15 MHz), and the other blocks'
-rows as at the four crossings above. The figures come from `signoff sim signoff/crossings.toml`
+rows as at the four crossings above. The figures come from `signoff sim benches/crossings.toml`
 one bench at a time (vco on the five-stage schematic), not from a CI run. Every row holds.
 
 | Row | Limit | ss_res_bcs_cold | tt_res_bcs_cold |

@@ -296,7 +296,7 @@ that a cell was drawn.
 - Result (reduced extraction, `signoff sim signoff/osatune.toml cppulse cpkick cpwake --corner
   tt,ss_cold,ff_hot`): pump_pulse 2.1 / 7.8 / 1.2%, pump_kick 3.5 / 1.7 / 7.0 fC and pump_wake
   2.3 / 4.2 / 4.2% at tt / ss_cold / ff_hot, and pump_pulse 9.37% at ss_cold_high
-  (`signoff/crossings.toml`, 9.29% before). The pump's share of `pdcurrent` at ff_hot fell from
+  (`benches/crossings.toml`, 9.29% before). The pump's share of `pdcurrent` at ff_hot fell from
   106.6 to 101.0 nA. `signoff run signoff/core.toml` passes (DRC 0, LVS match, layout_rules 0).
 
 ### Wake-up timer left charged after a short gap
@@ -501,7 +501,7 @@ that a cell was drawn.
 | ss_res_bcs_cold | 165.3 | 411.4 | 0.367, 0.562 | 497 to 523 | 112 | 28.5 | 0.20 | 0.1 |
 | tt_res_bcs_cold | 169.8 | 446.9 | 0.352, 0.526 | 558 to 586 | 116 | 38.6 | 0.57 | 0.4 |
 - Every figure is from `signoff sim` of the `vco` bench on the schematic (`signoff/osatune.toml`
-  for tt, ss_cold and ff_hot, `signoff/crossings.toml` for the rest), before its runs were
+  for tt, ss_cold and ff_hot, `benches/crossings.toml` for the rest), before its runs were
   shortened (see the bench note below, which reproduces ff_hot within 0.01%).
   The power-down current rose from about 43 to 64 nA at ff_hot, because the leaking starving
   PMOS of the stage whose input and output are both held low is now 12 um wide.
