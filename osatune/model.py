@@ -171,17 +171,23 @@ def read_columns(path):
     return np.array(first), np.array(second)
 
 
+def checked_spectrum(hz, values, what, each):
+    """(frequencies, values) as arrays: two points or more, every one positive and finite, frequencies rising."""
+    hz, values = np.asarray(hz, float), np.asarray(values, float)
+    if hz.shape != values.shape or hz.ndim != 1 or hz.size < 2:
+        raise ModelError(f"{what} needs two points or more, each with {each}")
+    if not (np.all(np.isfinite(hz)) and np.all(np.isfinite(values)) and np.all(hz > 0) and np.all(values > 0)):
+        raise ModelError(f"{what} holds a value that is not a positive number")
+    if np.any(np.diff(hz) <= 0):
+        raise ModelError(f"{what}'s frequencies do not rise")
+    return hz, values
+
+
 def pole_frequency(hz, gain):
     """-3 dB frequency of a response against its value at the lowest frequency, interpolated in log f and dB.
 
     The first fall through -3 dB counts, after any peaking; a response that never falls that far is an error."""
-    hz, gain = np.asarray(hz, float), np.asarray(gain, float)
-    if hz.shape != gain.shape or hz.ndim != 1 or hz.size < 2:
-        raise ModelError("the V-to-I response needs two points or more, each with a gain")
-    if not (np.all(np.isfinite(hz)) and np.all(np.isfinite(gain)) and np.all(hz > 0) and np.all(gain > 0)):
-        raise ModelError("the V-to-I response holds a value that is not a positive number")
-    if np.any(np.diff(hz) <= 0):
-        raise ModelError("the V-to-I response's frequencies do not rise")
+    hz, gain = checked_spectrum(hz, gain, "the V-to-I response", "a gain")
     level = 20 * np.log10(gain / gain[0]) + 10 * math.log10(2)
     below = np.nonzero(level < 0)[0]
     if below.size == 0:
@@ -248,15 +254,9 @@ def shared_jitter(period_s, hz, density, low_hz):
     var(T) / T^2 is the integral of S_y(f) sinc^2(f T) from low_hz to the last frequency given. The
     spectrum is interpolated in log-log on a fine grid, so that the sinc's lobes above 1 / T are
     resolved whatever the analysis's own spacing."""
-    hz, density = np.asarray(hz, float), np.asarray(density, float)
     if not (math.isfinite(period_s) and period_s > 0 and math.isfinite(low_hz) and low_hz > 0):
         raise ModelError(f"the shared jitter needs a positive period and band edge, not {period_s:g} s and {low_hz:g} Hz")
-    if hz.shape != density.shape or hz.ndim != 1 or hz.size < 2:
-        raise ModelError("the shared noise needs two points or more, each with a density")
-    if not (np.all(np.isfinite(hz)) and np.all(np.isfinite(density)) and np.all(hz > 0) and np.all(density > 0)):
-        raise ModelError("the shared noise holds a value that is not a positive number")
-    if np.any(np.diff(hz) <= 0):
-        raise ModelError("the shared noise's frequencies do not rise")
+    hz, density = checked_spectrum(hz, density, "the shared noise", "a density")
     if not hz[0] <= low_hz < hz[-1]:
         raise ModelError(f"the band edge {low_hz:g} Hz lies outside the noise run ({hz[0]:g} to {hz[-1]:g} Hz)")
     count = max(2, int(math.ceil(math.log10(hz[-1] / low_hz) * GRID_PER_DECADE)) + 1)

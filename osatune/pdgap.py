@@ -1,14 +1,8 @@
 """Second wake-up after a short power-down gap, against the first."""
 
-import argparse
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from . import rawfile
-from .settle import SettleError, environment_number, rising_crossings, settling_time
+from .settle import SettleError, post_main, rising_crossings, settling_time
 
 
 def pd_crossings(time, pd, vdd):
@@ -59,21 +53,5 @@ def measure(vectors, ratio, vdd):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("raw", nargs="?", default="pdgap.raw")
-    args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    ratio = environment_number("SIGNOFF_N")
-    if ratio != int(ratio):
-        raise SettleError(f"N = {ratio:g} is not a whole number")
-    figures = measure(rawfile.read(folder / args.raw), int(ratio), environment_number("SIGNOFF_VDD"))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (SettleError, rawfile.RawError) as error:
-        sys.exit(f"pdgap: {error}")
+    post_main("pdgap", measure, "pdgap.raw")

@@ -1,14 +1,8 @@
 """Rising edges into the pfd that no rising REF edge made, and REF edges that the gate lost."""
 
-import argparse
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from . import rawfile
-from .settle import SettleError, environment_number, rising_crossings
+from .settle import SettleError, post_main, rising_crossings
 
 # A gated edge belongs to the REF edge at most this long before it
 WINDOW_S = 5e-9
@@ -53,18 +47,5 @@ def measure(vectors, vdd):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("raw", nargs="?", default="refgate.raw")
-    args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    figures = measure(rawfile.read(folder / args.raw), environment_number("SIGNOFF_VDD"))
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (SettleError, rawfile.RawError) as error:
-        sys.exit(f"refedges: {error}")
+    post_main("refedges", measure, "refgate.raw", ratio=False)

@@ -100,21 +100,34 @@ def environment_number(name):
         raise SettleError(f"{name} = {text!r} is not a number") from None
 
 
-def main(argv=None):
+def post_figures(measure, default_raw, argv=None, ratio=True):
+    """Figures of a bench's post script: measure(vectors, [N,] VDD) on the raw file that the run wrote in SIGNOFF_DIR."""
     parser = argparse.ArgumentParser()
-    parser.add_argument("raw", nargs="?", default="pll.raw")
+    parser.add_argument("raw", nargs="?", default=default_raw)
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    ratio = environment_number("SIGNOFF_N")
-    if ratio != int(ratio):
-        raise SettleError(f"N = {ratio:g} is not a whole number")
-    figures = measure(rawfile.read(folder / args.raw), int(ratio), environment_number("SIGNOFF_VDD"))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    inputs = []
+    if ratio:
+        value = environment_number("SIGNOFF_N")
+        if value != int(value):
+            raise SettleError(f"N = {value:g} is not a whole number")
+        inputs.append(int(value))
+    return measure(rawfile.read(folder / args.raw), *inputs, environment_number("SIGNOFF_VDD"))
+
+
+def post_main(name, measure, default_raw, ratio=True):
+    """Print a post script's figures as name = value; a missing or garbled input exits non-zero."""
+    try:
+        figures = post_figures(measure, default_raw, ratio=ratio)
+    except (SettleError, rawfile.RawError) as error:
+        sys.exit(f"{name}: {error}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+def main(argv=None):
+    return post_figures(measure, "pll.raw", argv)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SettleError, rawfile.RawError) as error:
-        sys.exit(f"settle: {error}")
+    post_main("settle", measure, "pll.raw")
