@@ -52,7 +52,8 @@ set half = $&vh
 * SECANT SEARCH FOR 250 MHZ
 * The curve is close to straight near 250 MHz, and the typical samples lock near 0.56 V, so one
 * secant step from 0.52 and 0.60 V lands within about 1 mV, below what the mismatch figure can tell.
-* At 0.52 V (about 228 MHz) the sixth edge comes near 57 ns, so each run lasts 80 ns.
+* After the step the ring's frequency is within 0.3% by about 25 ns, so the count starts at 35 ns.
+* At 0.52 V (about 228 MHz) the sixth edge then comes near 62 ns, so each run lasts 70 ns.
 * Every value is kept in a shell variable, because each transient opens a plot of its own.
 let vtop = vd - 0.3
 set top = $&vtop
@@ -74,9 +75,9 @@ repeat 3
   end
   alterparam vc = $vx
   reset
-  tran 50p 80n
-  meas tran ta when v(ckv)=$half rise=1 td=30n
-  meas tran tb when v(ckv)=$half rise=6 td=30n
+  tran 50p 70n
+  meas tran ta when v(ckv)=$half rise=1 td=35n
+  meas tran tb when v(ckv)=$half rise=6 td=35n
   let fx = 5 / (tb - ta)
   if $k = 0
     set fa = $&fx

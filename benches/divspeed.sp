@@ -25,10 +25,10 @@ xfb30 FBO30 FB30 VDD 0 sg13g2_buf_1
 
 .option method=gear
 .save v(ckd) v(fbo3) v(fbo30)
-* The dividers leave reset about 30 clocks in. The last edge measured comes about 62 clocks after
-* that, near 130 ns at ss_cold (534 MHz). A ring slower than about 420 MHz leaves it outside the
-* run, and the ratios then fail to print.
-.tran 50p 0.17u
+* The last edge measured comes about 95 ns after PD falls at ss_cold, where the ring's top speed
+* is lowest (700 MHz). A ring slower than about 560 MHz leaves it outside the run, and the ratios
+* then fail to print.
+.tran 50p 0.125u
 
 * RATIOS
 * Clock and divider edges are taken over the same 30 clocks, so a slow drift of the oscillator after

@@ -942,6 +942,22 @@ that a cell was drawn.
   1.2 V). At tt, N = 24, ss_cold, N = 30 and ff_hot, N = 20 the margins moved by 0.2 deg at most
   and the settling times by less than 0.1 ns, at 55 to 75 CPU-s a run. The power run's window
   starts 0.2 us earlier (see the power note).
+- The CI run of 9b82613 (crossings already outside CI) still took 191.1 CPU-min against 180,
+  with the seven loop runs at about 18.5 CPU-min each. Attempts on the loop run, each at tt,
+  N = 24 (and ff_hot, N = 20) against 1068 CPU-s, 2.3375 us and 0.174% at 35 ps and xtrtol 7:
+  1. A step cap of 45 ps: 1056 CPU-s, 2.3375 us, 0.250%; at ff_hot 1023 against 1093 CPU-s and
+     0.331% both. The step follows the truncation error almost everywhere, so the cap buys
+     little and costs the period figure its accuracy. Rejected.
+  2. xtrtol 10: 1065 CPU-s, 0.196%. No saving. Rejected.
+  3. xtrtol 14: 1014 CPU-s, 0.254%; at ff_hot 1017 CPU-s, 0.443%. About 5% for a period figure
+     0.1 points off. Rejected.
+- Kept: `cpmatch` counts from 35 ns and stops at 70 ns (the ring is within 0.3% of its final
+  frequency about 25 ns after the step from the window top, checked at tt), 577 against 662
+  CPU-s for the 40 samples with the same figures to 0.003 points; `divspeed` stops at 125 ns,
+  since its last measured edge comes near 102 ns at ss_cold, with the same figures.
+- Not done yet: the REF clock gate is 20 of the loop's roughly 210 devices, so a gate of our own
+  with about half of them would save some 5 CPU-min and most of its 195 nA of power-down
+  current; PD could reach the loop bench through a source impedance instead of a kit buffer.
 
 ## Benches
 
