@@ -386,9 +386,10 @@ Review of the landed specification
 ----------------------------------
 
 The landed tree was read as netlists, benches, model, layout scripts and configurations, with one
-short V-to-I run at a crossing that no configuration ran. The state column gives the runs named in
-the design notes (``signoff sim`` of one bench at one corner) and, where it says so, the CI run
-named in the README.
+short V-to-I run at a crossing that no configuration ran. The state column gives the CI run named
+in the README for the rows of ``signoff/osatune.toml``, the run of ``benches/crossings.toml``
+named in ``doc/crossings.md`` for the crossings, and the runs named in the design notes for the
+rest. The last row is a finding of the work that closed the others.
 
 .. list-table::
    :header-rows: 1
@@ -446,7 +447,7 @@ named in the README.
        searched voltage, divider flip-flops cleared, REF on the first feedback edge), and every
        reference period of the window must lie within 1% of 250 MHz.
      - ``power``; ``tests/test_power.py``
-     - met, 249.99 MHz, worst period 0.11% off
+     - met, 250.18 MHz, worst period 0.47% off
    * - R6-6
      - PD falling while REF was high opened the AND gate on a high level and gave the pfd an edge
        that the reference did not make.
@@ -501,7 +502,7 @@ named in the README.
        voltage, integrated over the period, to the stage's own. The stretch row now misses 5 ps
        at tt and ff_hot.
      - ``model`` jitter (stretch, estimate)
-     - 4.8 to 8.5 ps, stretch row missed
+     - 6.5 to 7.1 ps at N = 24, stretch row missed
    * - R6-13
      - The model's C2 omits the 60 to 80 fF that the pump and the vco add on VCTRL.
      - low
@@ -515,4 +516,14 @@ named in the README.
      - Not examined yet.
      - ``signoff/core.toml``
      - open
+   * - R6-15
+     - With the five-stage ring, its V-to-I and the clock gate on REF, CI took 191 CPU-min without
+       the crossings (run of 9b82613) and would take about 209 with them, against 180.
+     - medium
+     - The crossings run outside CI, as the specification asks (``make crossings``); the model's
+       table steps by 0.1 V; ``cpmatch`` and ``divspeed`` runs were cut to what their measures
+       need. A step cap of 45 ps and xtrtol of 10 and 14 in the loop were tried and rejected
+       (design notes, run cost with the five-stage ring). A leaner REF gate is the next step.
+     - CI wall and CPU time in the README
+     - open, 189.1 CPU-min
 

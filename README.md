@@ -24,80 +24,72 @@ state (VCTRL at VSS, divider reset) and settles to N x 10 MHz.
 
 The core (bias, itrim and cp) is drawn in Magic. The loop and pump benches simulate Magic's
 extraction of it with parallel fingers merged and shorted dummies dropped (`make reduced`, the same
-circuit with 65 devices in place of 199); `signoff/core.toml` judges the drawn cells on Magic's own
-extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads, and the top
-level carries estimated loads on the nets between the blocks. Every figure in the first two
-tables comes from one whole `signoff run signoff/osatune.toml` in the CI run of commit 2aca3f8 on
-a clean clone with an empty HOME, which ended SIGNOFF PASS. The changes after it are listed, with
-the rows rerun on them, below the tables. "Extracted core" means bias, itrim and cp from their reduced extraction; "rest
-schematic" means the vco, lpf and pfd from their schematics. The `model` rows come from the
-real-number model. A row not met would be listed in `signoff/pending`, which holds only the
+circuit with 68 devices in place of Magic's 202); `signoff/core.toml` judges the drawn cells on
+Magic's own extraction. The vco, lpf and pfd are xschem schematics with estimated wire loads, and
+the top level carries estimated loads on the nets between the blocks. Every figure in the two
+tables below comes from one whole `signoff run signoff/osatune.toml` in the CI run of commit
+bec9cfa on a clean clone with an empty HOME, which ended SIGNOFF PASS. "Extracted core" means bias,
+itrim and cp from their reduced extraction; "rest schematic" means the vco, lpf and pfd from their
+schematics. The `model` rows come from the real-number model. `signoff/pending` holds only the
 lock-detect output that the specification leaves to later work.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Netlist |
 |---|---|---|---|---|---|---|
-| settle, N = 20 | 8 us | 2.03 us | 2.85 us | 1.84 us | `pll` | extracted core, rest schematic |
-| settle, N = 30 | 8 us | 2.73 us | 4.33 us | 2.53 us | `pll` | extracted core, rest schematic |
+| settle, N = 20 | 8 us | 2.04 us | 2.85 us | 2.13 us | `pll` | extracted core, rest schematic |
+| settle, N = 30 | 8 us | 2.93 us | 4.44 us | 2.72 us | `pll` | extracted core, rest schematic |
 | settle_extracted, N = 24 | 8 us | 2.34 us | | | `pll` | extracted core, rest schematic |
-| period_pp, N = 20 | 2% | 0.24% | 0.08% | 0.30% | `pll` | extracted core, rest schematic |
-| period_pp, N = 30 | 2% | 0.14% | 0.10% | 0.36% | `pll` | extracted core, rest schematic |
-| pump_trimmed | 8% | 4.00% (code 4) | 5.18% (code 7) | 6.29% (code 1) | `trim` at 27 C | extracted core, rest schematic |
-| pump_untrimmed (reported) | | 4.00% | 14.7% | 17.8% | `trim` at 27 C | extracted core, rest schematic |
-| pump_drift (reported) | | 35.6% | 37.3% | 32.3% | `trim`, -40 to 85 C | extracted core, rest schematic |
-| pump_mismatch | 5% at 3 sigma | -2.37 to +3.04% | | | `cpmatch`, 40 samples | extracted core, rest schematic |
+| period_pp, N = 20 | 2% | 0.14% | 0.09% | 0.33% | `pll` | extracted core, rest schematic |
+| period_pp, N = 30 | 2% | 0.21% | 0.15% | 0.33% | `pll` | extracted core, rest schematic |
+| pump_trimmed | 8% | 4.36% (code 4) | 5.68% (code 7) | 5.90% (code 1) | `trim` at 27 C | extracted core, rest schematic |
+| pump_untrimmed (reported) | | 4.36% | 14.2% | 18.2% | `trim` at 27 C | extracted core, rest schematic |
+| pump_drift (reported) | | 35.5% | 37.2% | 32.2% | `trim`, -40 to 85 C | extracted core, rest schematic |
+| pump_mismatch | 5% at 3 sigma | -2.20 to +1.65% | | | `cpmatch`, 40 samples | extracted core, rest schematic |
 | bias_startup | 1 us | 0.29 us | 0.47 us | 0.29 us | `bias` | extracted core |
-| power, N = 25 | 1.5 mW | 0.411 mW | | | `power` | extracted core, rest schematic, routed divider cells |
-| pd_current | 1 uA | | | 0.668 uA | `pdcurrent` | extracted core, rest schematic, routed divider cells |
-| loop_margin, N = 20 | 45 deg | 53.5 deg | 56.9 deg | 51.8 deg | `model` | model (parameters from the extracted core and schematics) |
-| loop_margin, N = 30 | 45 deg | 54.5 deg | 55.4 deg | 51.3 deg | `model` | model (parameters from the extracted core and schematics) |
-| model_settle, N = 24 (reported) | | 2.43 us | | | `model` | model (parameters from the extracted core and schematics) |
-| model_settle_error_pct (goal) | 20% | 3.6% against settle_extracted | | | `model` and `pll` | model against extracted core |
-| jitter, N = 24 (estimate, stretch) | 5 ps | 2.61 ps | 2.50 ps | 2.27 ps | `model`, vco_stage .noise | model (estimate from the schematic .noise) |
+| power, N = 25 | 1.5 mW | 0.427 mW | | | `power` | extracted core, rest schematic, routed divider cells |
+| pd_current | 1 uA | | | 0.868 uA | `pdcurrent` | extracted core, rest schematic, routed divider cells |
+| loop_margin, N = 20 | 45 deg | 52.7 deg | 56.1 deg | 51.1 deg | `model` | model (parameters from the extracted core and schematics) |
+| loop_margin, N = 30 | 45 deg | 54.1 deg | 55.7 deg | 51.1 deg | `model` | model (parameters from the extracted core and schematics) |
+| model_settle, N = 24 (reported) | | 2.63 us | | | `model` | model (parameters from the extracted core and schematics) |
+| model_settle_error_pct (goal) | 20% | 12.4% against settle_extracted | | | `model` and `pll` | model against extracted core |
+| jitter, N = 24 (estimate, stretch) | 5 ps | 7.14 ps | 6.54 ps | 6.77 ps | `model`, .noise of the stage and the vco | model (estimate from the schematic .noise) |
 | divider_failures, divider_ratios, divider_reset | 0, 29, 0 | 0, 29, 0 | | | `divider` (Icarus) | RTL |
 | flow_setup, flow_hold (slow and fast, 5% derate) | 0 ns | 1.297 ns, 0.182 ns | | | `flow` (`doc/flow.md`) | routed |
 | flow_period, flow_derate, flow_corners, flow_violations | 2.857 ns, 5%, 2, 0 | 2.857 ns, 5%, 2, 0 | | | `flow` | routed |
+
+The loop margin includes the phase of the V-to-I's pole, which the model measures at the lock
+voltage of each corner and N (48 to 104 MHz). Without that phase the margins read 0.3 to 0.9 deg
+higher (53.6, 56.9 and 51.8 deg at N = 20). The jitter estimate now counts the noise of the
+V-to-I and the ring's bias lines that all five stages share, which is about twice the stages' own
+(6.5 against 2.9 ps at tt), so the stretch row misses its 5 ps.
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Netlist |
 |---|---|---|---|---|---|---|
-| iref (at 27 C) | 8.7 to 11.3 uA | 9.94 uA | 8.74 uA | 11.28 uA | `iref` | extracted core |
-| vco_low, VCTRL = 0.30 V | 180 MHz | 136 MHz | 156 MHz | 106 MHz | `vco` | schematic |
-| vco_high, VCTRL = VDD - 0.30 V | 330 MHz | 456 MHz | 357 MHz | 471 MHz | `vco` | schematic |
-| vco_gain_min, vco_gain_max (at the lock voltages) | 420 to 600 MHz/V | 511 to 516 | 424 to 425 | 439 to 488 | `vco` | schematic |
-| vco_current at 300 MHz | 300 uA | 148 uA | 128 uA | 218 uA | `vco` | schematic |
-| divider_speed (routed gate netlist at the VCO's top speed) | 0.5% | 0.022% | 0.0014% | 0.045% | `divspeed` | schematic vco, routed divider cells |
-| pump_pulse (300, 450, 600 ps) | 10% | 2.6% | 7.8% | 1.3% | `cppulse` | extracted core |
-| pump_kick (net charge of a reset pulse) | 10 fC | 3.5 fC | 1.7 fC | 7.0 fC | `cpkick` | extracted core |
-| pump_wake (gate lines 0.5 us after PD falls) | 5% | 2.2% | 4.4% | 4.1% | `cpwake` | extracted core |
+| iref (at 27 C) | 8.7 to 11.3 uA | 9.94 uA | 8.74 uA | 11.29 uA | `iref` | extracted core |
+| vco_low, VCTRL = 0.30 V | 180 MHz | 119 MHz | 132 MHz | 89 MHz | `vco` | schematic |
+| vco_high, VCTRL = VDD - 0.30 V | 330 MHz | 438 MHz | 341 MHz | 466 MHz | `vco` | schematic |
+| vco_gain_min, vco_gain_max (at the lock voltages) | 420 to 600 MHz/V | 501 to 521 | 427 to 441 | 452 to 514 | `vco` | schematic |
+| vtoi_bw (V-to-I bandwidth at the lock voltages) | 15 MHz | 60.8 MHz | 48.5 MHz | 81.1 MHz | `vco` | schematic |
+| vco_current at 300 MHz | 300 uA | 149 uA | 126 uA | 217 uA | `vco` | schematic |
+| divider_speed (routed gate netlist at the VCO's top speed) | 0.5% | 0.011% | 0.009% | 0.020% | `divspeed` | schematic vco, routed divider cells |
+| pump_pulse (300, 450, 600 ps) | 10% | 2.1% | 8.1% | 1.2% | `cppulse` | extracted core |
+| pump_kick (net charge of a reset pulse) | 10 fC | 3.5 fC | 1.7 fC | 7.1 fC | `cpkick` | extracted core |
+| pump_wake (gate lines 0.5 us after PD falls) | 5% | 2.3% | 4.3% | 4.1% | `cpwake` | extracted core |
 | pfd_reset_min, pfd_reset_max | 300 to 600 ps | 413 to 414 ps | 510 ps | 359 ps | `pfd` | schematic |
 | pfd_release (latch outputs when RST falls) | 0.1 V | 0.5 mV | below 0 V | 2.4 mV | `pfd` | schematic |
+| ref_extra_edges, ref_missing_edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `refgate` | kit cells |
 | layout_rules (LU.b, wide-metal spacing) | 0 | 0 in bias, itrim and cp | | | `rules`, `signoff/core.toml` | layout (GDS) |
 
-Since that CI run the pump's charge-dummy drivers and its wake-up timer node are switched by PD,
-the filter empties C1 through an NMOS in power-down, REF passes through the kit's clock gate, and
-the top level carries wire loads. These rows were rerun on that tree with `signoff sim` (one bench
-at the corners shown), with the extracted core and the rest schematic:
-
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| settle, N = 25 | 8 us | 2.42 us | | | `pll` |
-| period_pp, N = 25 | 2% | 0.13% | | | `pll` |
-| pump_pulse | 10% | 2.1% | 8.1% | 1.2% | `cppulse` |
-| pump_kick | 10 fC | 3.5 fC | 1.7 fC | 7.1 fC | `cpkick` |
-| pump_wake | 5% | 2.3% | 4.3% | 4.1% | `cpwake` |
-| pd_current | 1 uA | | | 0.847 uA | `pdcurrent` |
-| ref_extra_edges, ref_missing_edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | `refgate` |
-| pd_high_min (reported), N = 30 | | 0.1 us | | | `pdgap`, `benches/loops.toml` |
-
-The crossing ss_cold_high reads pump_pulse 9.45% (`benches/crossings.toml`). The clock gate's
-input stage raised the power-down current by 184 nA at ff_hot, because REF keeps toggling it.
-
 The drawn cells pass the kit's DRC with zero errors and match their schematics in LVS
-(`signoff run signoff/core.toml`). The power run found VCTRL = 0.524 V for 250 MHz, and CLKOUT
-averaged 248.2 MHz in its window, because the pump's wake-up boost kicks VCTRL on the first
-reference edges (design notes). The trim bench still picks codes 4, 7 and 1. The crossings of the
-specification's ranges are in `doc/crossings.md`.
+(`signoff run signoff/core.toml`). The power run starts the macro in lock at the VCTRL that its
+search finds for 250 MHz (0.563 V) and reads CLKOUT at 250.18 MHz over its window, with no
+reference period more than 0.47% off. The trim bench still picks codes 4, 7 and 1. In power-down
+at ff_hot the divider takes 372 nA, the REF clock gate 195 nA, the pump 101 nA, the pfd 69 nA, the
+vco 64 nA and the clock driver 54 nA. A wake-up after PD has been high for 0.1 us repeats the
+first within 0.0003% at tt, N = 30 (`make pdgap`, outside CI), so the datasheet gives 0.1 us as
+the shortest PD-high time. The crossings of the specification's ranges, which run outside CI, are
+in `doc/crossings.md`.
 
 The datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and maximum, and the
 main curves. They are made by `make plots` from the runs that `make test` leaves under
@@ -162,7 +154,9 @@ signed off. Rows not met yet are listed with their reasons in `signoff/pending`,
 | Command | What it does |
 |---|---|
 | `make wake` | the main job: builds what it needs, then one wake-up at typical, N = 25, printing `t_settle_us` |
-| `make test` | builds netlists, the divider vvp files, the gate netlist and the layouts, runs pytest, then `signoff run` on `signoff/osatune.toml`, `signoff/core.toml` and `benches/crossings.toml` (the CI command) |
+| `make test` | builds netlists, the divider vvp files, the gate netlist and the layouts, runs pytest, then `signoff run` on `signoff/osatune.toml` and `signoff/core.toml` (the CI command) |
+| `make crossings` | outside CI: `signoff run benches/crossings.toml`, each block's shortest bench at the six crossings (recorded in `doc/crossings.md`) |
+| `make crossloop` | outside CI: the loop at N = 20 at the cold crossing with fast passives |
 | `make flow-sweep` | outside CI: the divider's flow at falling clock periods, table in `build/flow/sweep.md` (recorded in `doc/flow.md`) |
 | `make pdgap` | outside CI: one loop run at tt, N = 30, with a second wake-up after PD is high for `GAP` seconds (default 1e-7) |
 | `signoff sim signoff/osatune.toml BENCH --corner CORNER` | any one bench at one corner (after `make all venv`, with `build/venv/bin` first on PATH) |
@@ -172,21 +166,20 @@ signed off. Rows not met yet are listed with their reasons in `signoff/pending`,
 ## Run times
 
 A 10 us loop run was profiled at tt, N = 25 (design notes, run cost). Its time goes to the device
-evaluations, about 1.3 ms a Newton iteration for some 190 PSP devices, at about 30,000 time
-points a microsecond. Keeping ngspice's default trtol and capping the step at 35 ps, simulating
-the drawn core from its reduced extraction (65 devices in place of Magic's 199) and a pfd of 50
-devices in place of 70 brought a loop run from 27 to 29 min to about 15 CPU-min. The pulse
-benches step by truncation error with no fixed cap.
+evaluations of some 210 PSP devices, at about 30,000 time points a microsecond, and the step
+follows the truncation error almost everywhere. The five-stage ring, its V-to-I and the clock gate
+on REF raised a loop run from about 15 to about 18 CPU-min (design notes, run cost with the
+five-stage ring).
 
 | Run | Time | Notes |
 |---|---|---|
-| `make test` on a clean clone, 8 cores, empty HOME | 24.8 min wall, 155.6 CPU-min (user and system time of the whole `.ci/run`) | the machine ran nothing else |
-| `signoff run signoff/osatune.toml` | about 21 min wall | seven loop runs at once, 840 to 1002 CPU-s each; the faults 160 s |
-| `model`, one row | 44 to 59 CPU-s | nine runs, one for each corner and N |
-| `power` | about 460 CPU-s | the loop with the routed divider's 40 cells as transistors |
-| `cpmatch`, 40 samples | about 8 CPU-min | |
-| `divspeed`, one corner | 110 to 194 CPU-s | two routed dividers at the vco's top speed |
-| `vco`, one corner | 78 to 98 CPU-s | |
+| `make test` on a clean clone, 8 cores, empty HOME | 29.2 min wall, 189.1 CPU-min (user and system time of the whole `.ci/run`) | the machine ran nothing else; over the 180 CPU-min budget |
+| `signoff run signoff/osatune.toml` | about 25 min wall | seven loop runs at once, 17.5 to 19.5 CPU-min each |
+| `model`, one row | 55 to 75 CPU-s | nine runs, one for each corner and N, and six more for the planted filter fault |
+| `power` | about 9 CPU-min | the loop with the routed divider's 40 cells as transistors, 1.3 us |
+| `cpmatch`, 40 samples | about 10 CPU-min | |
+| `divspeed`, one corner | 3 to 4 CPU-min | two routed dividers at the vco's top speed (700 to 1120 MHz) |
+| `vco`, one corner | 92 to 133 CPU-s | |
 | `flow` | about 41 CPU-s | the whole flow from an empty folder; `make all` runs it once more for the gate netlist |
 | `signoff run signoff/core.toml` | about 1 min wall | DRC, LVS, extraction and the rows on Magic's own extraction |
-| `signoff run benches/crossings.toml` | about 2 min wall, about 9 CPU-min | |
+| `signoff run benches/crossings.toml` | 2.5 min wall, 17.7 CPU-min | outside CI |
